@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, tests and main runs of bristdc
+# ----------------------------------------------------------------------------
+SIGNOFF ?= signoff
+CONFIG  := signoff/bristdc.toml
+CORNER  ?= tt
+BUILD   := build
+
+RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+
+.PHONY: all rtl test transfer signoff ci clean
+
+all: rtl
+
+# ----------------------------------------------------------------------------
+# Logic for d_cosim
+# ----------------------------------------------------------------------------
+rtl: $(BUILD)/rtl/sar_ctrl.vvp
+
+$(BUILD)/rtl/sar_ctrl.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s sar_ctrl_cosim $(RTL)
+
+# ----------------------------------------------------------------------------
+# Tests and runs
+# ----------------------------------------------------------------------------
+test: rtl
+	tclsh tests/run_tests.tcl
+
+transfer: rtl
+	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+# every configuration in signoff/, whole, after the tests; the open items last
+ci: rtl
+	tclsh tests/run_tests.tcl
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

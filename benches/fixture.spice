@@ -1,0 +1,54 @@
+* ----------------------------------------------------------------------------
+* fixture.spice    bench sources and loads around bristdc
+* ----------------------------------------------------------------------------
+* A bench that includes this defines ref_source, osc_source and test_source,
+* and may put a disturbance between vdd_disturb and ground.
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+vvdd     vdd_source vdd_disturb {vdd}
+rvdd     vdd_source vdd 0.1
+rvss     vss 0 0.1
+iiref    0 iref 20u
+riref    iref 0 1meg
+vvrefdac vrefdac_source 0 0.5
+rvrefdac vrefdac_source vrefdac 50
+vvrst    vrst_source 0 1.2
+rvrst    vrst_source vrst 50
+
+* ----------------------------------------------------------------------------
+* Static controls
+* ----------------------------------------------------------------------------
+vhigh   high 0 {vdd}
+rtest   test_source test 1k
+rtrim2  high trim2 1k
+rtrim1  0    trim1 1k
+rtrim0  0    trim0 1k
+vrst_n  rst_n_source 0 pwl(0 0 5n 0 5.1n {vdd})
+rrst_n  rst_n_source rst_n 1k
+
+* ----------------------------------------------------------------------------
+* Clock and edges
+* ----------------------------------------------------------------------------
+vclk  clk_source 0 pulse(0 {vdd} 0.3n 100p 100p 1.4625n 3.125n)
+rclk  clk_source clk 50
+rref  ref_source ref 50
+rosc  osc_source osc 50
+
+* ----------------------------------------------------------------------------
+* Converter and output loads
+* ----------------------------------------------------------------------------
+xtdc vdd vss ref osc clk rst_n test trim2 trim1 trim0 iref vrefdac vrst
++ code7 code6 code5 code4 code3 code2 code1 code0 done bristdc
+
+* one flip-flop D input on each output
+cl7 code7 0 2f
+cl6 code6 0 2f
+cl5 code5 0 2f
+cl4 code4 0 2f
+cl3 code3 0 2f
+cl2 code2 0 2f
+cl1 code1 0 2f
+cl0 code0 0 2f
+cld done  0 2f

@@ -1,0 +1,140 @@
+pfd block bench
+* ------------------------------------------------------------
+* pfd.sp    PFD reset pulse, gap transfer and event latch
+* ------------------------------------------------------------
+
+* ------------------------------------------------------------
+* supply and inputs
+* ------------------------------------------------------------
+Vdd      vdd       0         {vdd}
+Vsupply  vdd       vdd_pfd   0
+
+Vref     ref_src   0   pulse(0 {vdd} 25n 100p 100p 35n 50n)
+Rref     ref_src   ref       50
+
+* OSC edges at gaps of -0.5, 0, 0.25, 0.5, 1.0 and 1.28 ns after REF
+Vosc     osc_src   0   pwl(
++  24.50n 0  24.60n {vdd}  59.60n {vdd}  59.70n 0
++  75.00n 0  75.10n {vdd} 110.10n {vdd} 110.20n 0
++ 125.25n 0 125.35n {vdd} 160.35n {vdd} 160.45n 0
++ 175.50n 0 175.60n {vdd} 210.60n {vdd} 210.70n 0
++ 226.00n 0 226.10n {vdd} 261.10n {vdd} 261.20n 0
++ 276.28n 0 276.38n {vdd} 311.38n {vdd} 311.48n 0 )
+Rosc     osc_src   osc       50
+
+* ARM falls 10 ns after each event and rises 20 ns later, while REF and OSC are still high
+Varm     arm_src   0   pulse(0 {vdd} 5n 100p 100p 30n 50n)
+Xarm     arm_src   0   0   vdd   vdd   arm   sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------
+* block and loads
+* ------------------------------------------------------------
+Xpfd     ref  osc  arm  up  dn  evt  vdd_pfd  0  pfd
+Cup      up        0         150f
+Cevt     evt       0         5f
+
+.tran 2p 325n 0 5p
+
+.control
+save v(vdd) v(ref) v(osc) v(up) v(evt) i(vsupply)
+run
+
+let supply   = v(vdd)[0]
+let half     = supply/2
+let low      = supply/10
+let high     = 0.9*supply
+let first    = 25n
+let period   = 50n
+compose gap values -0.5 0 0.25 0.5 1.0 1.28
+
+* widths, EVT delay and latch checks for each event
+let width     = gap*0
+let evt_each  = gap*0
+let failures  = 0
+let evt_clear  = 1
+let evt_hold  = 1
+let arm_quiet = 1
+let k         = 0
+while k < 6
+  let start = first + k*period - 5n
+  let later = first + k*period + 0.1n/2
+  if gap[k] > 0
+    let later = later + gap[k]*1n
+  end
+
+  let w = -1
+  meas tran w trig v(up) val=$&half rise=1 td=$&start targ v(up) val=$&half fall=1 td=$&start
+  if w < 0
+    let failures = failures + 1
+  end
+  let width[k] = w
+
+  let d = -1
+  let from = later - 1n
+  meas tran d trig at=$&later targ v(evt) val=$&half rise=1 td=$&from
+  if d < 0
+    let failures = failures + 1
+  end
+  let evt_each[k] = d
+
+  let hold_from = later + 1n
+  let hold_to = first + k*period + 9.5n
+  let h = -1
+  meas tran h min v(evt) from=$&hold_from to=$&hold_to
+  if h < high
+    let evt_hold = 0
+  end
+
+  let check = first + k*period + 48n
+  let e = supply
+  meas tran e find v(evt) at=$&check
+  if e > low
+    let evt_clear = 0
+  end
+
+  let quiet_from = first + k*period + 25n
+  let quiet_to = first + k*period + 48n
+  let u = supply
+  meas tran u max v(up) from=$&quiet_from to=$&quiet_to
+  if u > half
+    let arm_quiet = 0
+  end
+
+  let k = k + 1
+end
+
+* least squares over the gaps from 0 to 1.28 ns
+let g = gap[1,5]
+let w = width[1,5]*1e9
+let gm = mean(g)
+let wm = mean(w)
+let slope = mean((g - gm)*(w - wm))/mean((g - gm)*(g - gm))
+
+* UP edges (10 to 90%) at the 1.0 ns event, power over six 50 ns frames
+let r = -1
+let f = -1
+meas tran r trig v(up) val=$&low rise=1 td=220n targ v(up) val=$&high rise=1 td=220n
+meas tran f trig v(up) val=$&high fall=1 td=220n targ v(up) val=$&low fall=1 td=220n
+let i_avg = 0
+meas tran i_avg avg i(vsupply) from=20n to=320n
+
+let t_rst_ps  = width[1]*1e12
+let up_slope  = slope
+let up_neg_ps = width[0]*1e12
+let evt_ps    = vecmax(evt_each)*1e12
+let up_rise_ps = r*1e12
+let up_fall_ps = f*1e12
+let power_uw  = i_avg*supply*1e6
+echo "t_rst_ps = $&t_rst_ps"
+echo "up_slope = $&up_slope"
+echo "up_neg_ps = $&up_neg_ps"
+echo "evt_ps = $&evt_ps"
+echo "evt_clear = $&evt_clear"
+echo "evt_hold = $&evt_hold"
+echo "arm_quiet = $&arm_quiet"
+echo "up_rise_ps = $&up_rise_ps"
+echo "up_fall_ps = $&up_fall_ps"
+echo "power_uw = $&power_uw"
+echo "failed_meas = $&failures"
+.endc
+.end

@@ -1,0 +1,134 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    findings against the plan and their cover
+.. ---------------------------------------------------------------------------
+
+=========================
+bristdc design review log
+=========================
+
+1 Findings on the first plan
+============================
+
+The plan was read against the specification by reviewers who had no part in
+it, and each finding below came with a failing case. The table gives the case,
+its severity, the fix that the design carries, and the bench or run that
+covers it. A cover marked pending is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Each unit source leaves triode at every UP edge and dumps 6 to 10 fC onto
+       the gate line. With 10 pF and only the units in use switching, 16 x test
+       gain misses normal gain by 8 to 12% and t_LSB at ff_hot falls to 3.8 ps.
+     - high
+     - All 16 units switch from UP in both modes and TEST only steers units 2
+       to 16 to the VDD dump. The gate line carries 20 pF or more.
+     - pump bench (charge per pulse in both modes, row pump_ratio), testmode
+       bench (rows test_ratio, test_ratio_mismatch)
+   * - 2
+     - Plates released to VSS after the reset switch opens pull the floating
+       TOP down by (K + code) LSB, so successive 500 ps conversions read 105,
+       232 and 255.
+     - high
+     - RSTTOP closes and every bottom plate returns to VSS on the same clock
+       edge; RST_N gives the same state.
+     - transfer bench in interleaved order, ripple bench (repeated 500 ps)
+   * - 3
+     - Two reset cycles through 300 ohm and 50 ohm into 3.45 pF leave 0.57% of
+       the last step at ss_cold, about 1 LSB after a code of 160.
+     - medium
+     - RSTTOP stays closed for three cycles and the switch is 250 ohm or less
+       at ss_cold.
+     - pump bench (row reset_switch at ss_cold), transfer bench at ss_cold
+   * - 4
+     - At ff_hot with t_LSB of 4.15 ps, a zero-gap code of 12 and I_CP 2% high,
+       the 1 ns code reaches 258 and clips at 255.
+     - medium
+     - K is chosen at ff_hot for a zero-gap code of 3 to 8; the other corners
+       need 3 or more.
+     - transfer bench at ff_hot (rows lsb, inl)
+   * - 5
+     - At ss_cold the DAC switches move about 1.3 ns after the clock edge, so
+       a comparator at T/2 + 0.2 ns leaves 0.45 ns to settle. d_cosim has no
+       clock-to-output and would hide this.
+     - medium
+     - The d_cosim view delays every logic output by the ss_cold
+       clock-to-output of the kit flip-flop at every corner, and the comparator
+       fires from a delayed falling edge so that the DAC has 0.8 ns.
+     - dac_settle bench at ss_cold (row dac_settling), transfer bench at
+       ss_cold
+   * - 6
+     - The logic in d_cosim draws no power, so the power bench would read about
+       0.3 mW for a macro that draws about 0.8 mW.
+     - medium
+     - The power bench is to run the logic as kit cells, summed over VDD,
+       VRST, VREFDAC and IREF.
+     - power bench; the row stays pending until the logic runs as kit cells
+   * - 7
+     - The supply-ripple allowances added to 1.16 LSB at ff_hot, not 0.9, and
+       seven of ten frames can see one ripple level.
+     - medium
+     - Allowances of 1 ps of t_off, 0.1% of I_CP, 0.3 mV of offset and 0.05 LSB
+       of coupling counted twice; two ripple phases half a period apart.
+     - ripple bench at both phases (row supply_ripple)
+   * - 8
+     - The 1 Mohm shunt of the IREF source takes 4% of the current, which puts
+       t_LSB at ss_cold 0.6% from 6.5 ps.
+     - medium
+     - I_CP is set from the current that reaches the diode, and t_LSB is
+       centred on the ss_cold and ff_hot values.
+     - transfer bench at ss_cold and ff_hot (row lsb)
+   * - 9
+     - ARM is low for about 45 ns after the later edge, so a gap held at +10 ns
+       reads 255 and the zero-gap code in turn.
+     - medium
+     - The datasheet states the window of about -7 to +8 ns in which codes hold
+       their meaning.
+     - range bench, pending
+   * - 10
+     - Binary legs on the diode cannot give both a 0.80 to 1.25 span and steps
+       of 6.5% or less.
+     - low
+     - TRIM moves the diode width in equal ratio steps of 5.7%, 0.80 at 000
+       to 1.18 at 111, through a thermometer decode.
+     - trim bench, pending
+
+2 Findings of the second reading
+================================
+
+Two more cases came from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The comparator decides at ss_cold shortly before the next rising edge,
+       and the flip-flops that take its result need setup time and the
+       decision logic. d_cosim has no setup time and OpenSTA sees this path
+       only through an input delay that nothing ties to the comparator.
+     - medium
+     - The comparator bench holds the time by which COMP settles before the
+       next rising edge at every corner. The flow is to constrain the COMP input
+       with that latest arrival and take the bridge delays from post-route
+       timing, clock tree included.
+     - comparator bench (row comparator_margin); the flow constraint is pending
+   * - 12
+     - CODE and DONE changed on the same clock edge, so a register clocked by
+       DONE could store an old or mixed code.
+     - medium
+     - DONE rises one clock after CODE and falls when ARM rises again. CODE
+       holds until the eighth decision of the next conversion.
+     - transfer bench (row conversion_time holds the added cycle)

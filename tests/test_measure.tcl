@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# test_measure.tcl    known answers for the figure procedures
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Lines
+# ----------------------------------------------------------------------------
+near fit_slope     {lindex [measure::fit_line {0 1 2 3} {2 5 8 11}] 0} 3.0 1e-12
+near fit_intercept {lindex [measure::fit_line {0 1 2 3} {2 5 8 11}] 1} 2.0 1e-12
+near fit_negative  {lindex [measure::fit_line {0 1 2 3} {11 8 5 2}] 0} -3.0 1e-12
+fails fit_one_point   {measure::fit_line {1} {2}} {*2 or more needed*}
+fails fit_lengths     {measure::fit_line {1 2 3} {2 4}} {*3 x values against 2 y values*}
+fails fit_same_x      {measure::fit_line {1 1 1} {2 3 4}} {*no line can be fitted*}
+fails fit_text        {measure::fit_line {1 2 x} {2 3 4}} {*'x' is not a number*}
+fails fit_nan         {measure::fit_line {1 2 3} {2 nan 4}} {*}
+
+# one point 0.75 above a line through the others; the fit moves the rest
+near deviation_sign {measure::worst_deviation {0 1 2 3 4} {0 1 2.75 3 4}} 0.6 1e-9
+near deviation_low  {measure::worst_deviation {0 1 2 3 4} {0 1 1.25 3 4}} -0.6 1e-9
+
+# ----------------------------------------------------------------------------
+# Steps and worst cases
+# ----------------------------------------------------------------------------
+equal step_rising     {measure::least_step {0 1 2 3} {10 12 13 17}} 1
+equal step_falling    {measure::least_step {0 1 2 3} {10 12 11 17}} -1
+equal step_unordered  {measure::least_step {3 0 2 1} {17 10 13 12}} 1
+equal worst_first     {measure::worst_by_magnitude {0.5 -0.8}} -0.8
+equal worst_second    {measure::worst_by_magnitude {-0.8 0.5}} -0.8
+equal worst_positive  {measure::worst_by_magnitude {0.2 0.3}} 0.3
+equal worst_reversed  {measure::worst_by_magnitude {0.3 0.2}} 0.3
+equal largest_first   {measure::largest {36.2 35.1}} 36.2
+equal largest_second  {measure::largest {35.1 36.2}} 36.2
+fails worst_empty     {measure::worst_by_magnitude {}} {*no values*}
+near mean_shift_up    {measure::mean_shift 100 {101 101 102}} [expr {4.0 / 3}] 1e-12
+near mean_shift_down  {measure::mean_shift 100 {99 100 98}} -1.0 1e-12
+fails mean_shift_none {measure::mean_shift 100 {}} {*no values*}
+
+# ----------------------------------------------------------------------------
+# Gain ratio
+# ----------------------------------------------------------------------------
+# test-mode gain is 1/16 of normal gain, 2% high
+near ratio_high  {measure::ratio_error_pct 0.2 [expr {0.2 * 1.02 / 16}] 16} 2.0 1e-9
+near ratio_low   {measure::ratio_error_pct 0.2 [expr {0.2 * 0.97 / 16}] 16} -3.0 1e-9
+near ratio_swap  {measure::ratio_error_pct [expr {0.2 * 1.02 / 16}] 0.2 [expr {1.0 / 16}]} -1.96078 1e-4
+fails ratio_zero {measure::ratio_error_pct 0 0.01 16} {*reference gain is zero*}
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+set good "noise\nconversion 1 gap_ps 0 code 7 done_ns 35.5\nconversion 2 gap_ps 1000 code 207 done_ns 36\n"
+equal records_count  {llength [measure::records $good conversion {gap_ps code done_ns}]} 2
+equal records_value  {dict get [lindex [measure::records $good conversion {gap_ps code done_ns}] 1] code} 207
+fails records_field  {measure::records "conversion 1 gap 0 code 7 done_ns 35" conversion {gap_ps code done_ns}} {*garbled*}
+fails records_short  {measure::records "conversion 1 gap_ps 0 code 7" conversion {gap_ps code done_ns}} {*garbled*}
+fails records_number {measure::records "conversion 1 gap_ps 0 code seven done_ns 35" conversion {gap_ps code done_ns}} {*not a number*}
+
+# ----------------------------------------------------------------------------
+# Transfer figures
+# ----------------------------------------------------------------------------
+# 16 gaps k/15 ns in the interleaved order, codes of an ideal 5 ps converter with 7 codes of offset
+proc ideal_records {lsb_ps offset {spoil {}}} {
+    set records {}
+    set index 0
+    foreach k {0 15 1 14 2 13 3 12 4 11 5 10 6 9 7 8} {
+        set gap [expr {$k * 1000.0 / 15}]
+        set code [expr {int(floor($gap / $lsb_ps + $offset + 0.5))}]
+        if {[dict exists $spoil $k]} {
+            set code [expr {$code + [dict get $spoil $k]}]
+        }
+        lappend records [dict create index [incr index] gap_ps $gap code $code done_ns [expr {35.0 + $k * 0.01}]]
+    }
+    return $records
+}
+
+near transfer_lsb      {dict get [measure::transfer_figures [ideal_records 5.0 7] 16] lsb_ps} 5.0 0.01
+near transfer_lsb_wide {dict get [measure::transfer_figures [ideal_records 6.2 7] 16] lsb_ps} 6.2 0.02
+near transfer_step     {dict get [measure::transfer_figures [ideal_records 5.0 7] 16] min_step} 13 0.5
+near transfer_inl      {dict get [measure::transfer_figures [ideal_records 5.0 7] 16] inl_lsb} 0.0 0.5
+near transfer_done     {dict get [measure::transfer_figures [ideal_records 5.0 7] 16] done_ns} 35.15 1e-9
+
+# a code 40 low at 7/15 ns: the INL shows it and the step after it is large, the one before negative
+near transfer_outlier  {dict get [measure::transfer_figures [ideal_records 5.0 7 {7 -40}] 16] inl_lsb} 38.0 3.0
+equal transfer_dip     {expr {[dict get [measure::transfer_figures [ideal_records 5.0 7 {7 -40}] 16] min_step] < 0}} 1
+fails transfer_count   {measure::transfer_figures [lrange [ideal_records 5.0 7] 0 14] 16} {*15 conversions read, 16 expected*}
+fails transfer_flat    {measure::transfer_figures [ideal_records 1e9 7] 16} {*do not change*}

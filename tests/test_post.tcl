@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# test_post.tcl    post.tcl against logs in tests/cases
+# ----------------------------------------------------------------------------
+set post [file join $root tools post.tcl]
+
+# run post.tcl and return {exit_code output}
+proc run_post {bench log} {
+    global post
+    set code [catch {exec tclsh $post $bench $log 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status eq {}} {
+            set status 1
+        }
+        return [list $status $output]
+    }
+    return [list 0 $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name\\s+= (\\S+)" $output -> value]} {
+        error "no $name in '$output'"
+    }
+    return $value
+}
+
+set result [run_post transfer [file join $cases transfer_5ps.log]]
+equal post_transfer_exit   {lindex $result 0} 0
+near  post_transfer_lsb    {figure [lindex $result 1] lsb_ps} 5.0 0.05
+near  post_transfer_step   {figure [lindex $result 1] min_step} 13 1
+near  post_transfer_done   {figure [lindex $result 1] done_ns} 36.4 1e-6
+
+equal post_transfer_garbled {lindex [run_post transfer [file join $cases transfer_garbled.log]] 0} 1
+equal post_transfer_meas    {lindex [run_post transfer [file join $cases transfer_failed_meas.log]] 0} 1
+equal post_transfer_short   {lindex [run_post transfer [file join $cases transfer_short.log]] 0} 1
+equal post_missing_log      {lindex [run_post transfer [file join $cases no_such.log]] 0} 1
+equal post_unknown_bench    {lindex [run_post nosuchbench [file join $cases transfer_5ps.log]] 0} 2
+
+set result [run_post ripple [file join $cases ripple_phases.log]]
+equal post_ripple_exit  {lindex $result 0} 0
+near  post_ripple_shift {figure [lindex $result 1] code_shift_lsb} -0.9 1e-9
+
+set result [run_post testmode [file join $cases testmode_2pct.log]]
+equal post_testmode_exit  {lindex $result 0} 0
+near  post_testmode_ratio {figure [lindex $result 1] ratio_error_pct} 2.0 0.01

@@ -1,0 +1,108 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# post.tcl    figures from a bench log, after each run
+# ----------------------------------------------------------------------------
+# usage: tclsh tools/post.tcl BENCH [LOG]
+# LOG defaults to $SIGNOFF_DIR/run.log. Any failed measurement, missing or
+# garbled record ends the script with an error, so the run fails.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc read_log {path} {
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {meas.*failed|error:} $line]} {
+            error "the bench log reports a failure: [string trim $line]"
+        }
+    }
+    return $text
+}
+
+proc print_figures {figures} {
+    dict for {name value} $figures {
+        puts [format "%-16s = %.6g" $name $value]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+proc post_transfer {text} {
+    set records [measure::records $text conversion {gap_ps code done_ns}]
+    print_figures [measure::transfer_figures $records 16]
+}
+
+proc post_ripple {text} {
+    set shifts {}
+    foreach phase {a b} {
+        set records [measure::records $text ripple_$phase {code}]
+        if {[llength $records] != 11} {
+            error "phase $phase: [llength $records] conversions read, 11 expected"
+        }
+        set codes [measure::column $records code]
+        set shift [measure::mean_shift [lindex $codes 0] [lrange $codes 1 end]]
+        puts [format "shift_%s_lsb     = %.4g" $phase $shift]
+        lappend shifts $shift
+    }
+    print_figures [dict create code_shift_lsb [measure::worst_by_magnitude $shifts]]
+}
+
+proc post_testmode {text} {
+    foreach mode {normal test} {
+        set records [measure::records $text $mode {gap_ps code}]
+        if {[llength $records] < 4} {
+            error "[llength $records] $mode conversions read, 4 or more needed"
+        }
+        lassign [measure::fit_line [measure::column $records gap_ps] \
+            [measure::column $records code]] gain($mode)
+    }
+    print_figures [dict create \
+        gain_normal     $gain(normal) \
+        gain_test       $gain(test) \
+        ratio_error_pct [measure::ratio_error_pct $gain(normal) $gain(test) 16]]
+}
+
+proc post_supply {text} {
+    foreach supply {low high} {
+        set records [measure::records $text supply_$supply {gap_ps code}]
+        if {[llength $records] < 4} {
+            error "[llength $records] conversions at the $supply supply, 4 or more needed"
+        }
+        lassign [measure::fit_line [measure::column $records gap_ps] \
+            [measure::column $records code]] gain($supply)
+    }
+    print_figures [dict create \
+        gain_change_pct [measure::ratio_error_pct $gain(low) $gain(high) 1]]
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh tools/post.tcl BENCH \[LOG\]"
+        exit 2
+    }
+    set bench [lindex $argv 0]
+    if {[llength $argv] == 2} {
+        set log [lindex $argv 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set log [file join $env(SIGNOFF_DIR) run.log]
+    } else {
+        puts stderr "post.tcl: SIGNOFF_DIR is not set and no log was named"
+        exit 2
+    }
+    if {[info commands post_$bench] eq {}} {
+        puts stderr "post.tcl: no figures are defined for bench '$bench'"
+        exit 2
+    }
+    if {[catch {post_$bench [read_log $log]} message]} {
+        puts stderr "post.tcl: $message"
+        exit 1
+    }
+}

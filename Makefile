@@ -27,8 +27,10 @@ $(BUILD)/rtl/sar_ctrl.vvp: $(RTL)
 test: rtl
 	tclsh tests/run_tests.tcl
 
+# 16-gap sweep: figures, then the gap-to-code table of the run
 transfer: rtl
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
+	@grep '^conversion' $(BUILD)/signoff/bristdc.sim.transfer/spec/transfer/$(CORNER)/run.log
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

@@ -68,6 +68,9 @@ while k < 6
     let failures = failures + 1
   end
   let width[k] = w
+  let gap_ps = gap[k] * 1000
+  let up_ps = w * 1e12
+  echo "pulse $&k gap_ps $&gap_ps up_ps $&up_ps"
 
   let d = -1
   let from = later - 1n
@@ -103,13 +106,6 @@ while k < 6
   let k = k + 1
 end
 
-* least squares over the gaps from 0 to 1.28 ns
-let g = gap[1,5]
-let w = width[1,5]*1e9
-let gm = mean(g)
-let wm = mean(w)
-let slope = mean((g - gm)*(w - wm))/mean((g - gm)*(g - gm))
-
 * UP edges (10 to 90%) at the 1.0 ns event, power over six 50 ns frames
 let r = -1
 let f = -1
@@ -119,14 +115,12 @@ let i_avg = 0
 meas tran i_avg avg i(vsupply) from=20n to=320n
 
 let t_rst_ps  = width[1]*1e12
-let up_slope  = slope
 let up_neg_ps = width[0]*1e12
 let evt_ps    = vecmax(evt_each)*1e12
 let up_rise_ps = r*1e12
 let up_fall_ps = f*1e12
 let power_uw  = i_avg*supply*1e6
 echo "t_rst_ps = $&t_rst_ps"
-echo "up_slope = $&up_slope"
 echo "up_neg_ps = $&up_neg_ps"
 echo "evt_ps = $&evt_ps"
 echo "evt_clear = $&evt_clear"

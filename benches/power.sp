@@ -2,9 +2,10 @@ bristdc power at 20 MS/s with a 500 ps input
 * ----------------------------------------------------------------------------
 * power.sp    average power of every supply and reference pin
 * ----------------------------------------------------------------------------
-* Power is averaged over four whole frames after the first conversion. Note
-* that the logic view in d_cosim draws nothing from VDD, so this figure holds
-* only the analog blocks and the logic output buffers.
+* Power is averaged over four whole frames after the first conversion. The
+* logic view in d_cosim draws nothing from VDD, so the sum is printed as
+* analog_mw (analog blocks and logic output buffers) and not as the macro's
+* power_mw, which needs the logic as kit cells.
 
 .include $ROOT/cells/bristdc.spice
 .include $ROOT/cells/sar_ctrl_cosim.spice
@@ -38,11 +39,11 @@ let vdd_power     = -voltage_vdd * current_vdd
 let vrst_power    = -1.2 * current_vrst
 let vrefdac_power = -0.5 * current_vrefdac
 let iref_power    = 20u * voltage_iref
-let power_mw = (vdd_power + vrst_power + vrefdac_power + iref_power) * 1e3
+let analog_mw  = (vdd_power + vrst_power + vrefdac_power + iref_power) * 1e3
 let vdd_mw     = vdd_power * 1e3
 let vrst_mw    = vrst_power * 1e3
 let vrefdac_mw = vrefdac_power * 1e3
 let iref_mw    = iref_power * 1e3
-print vdd_mw vrst_mw vrefdac_mw iref_mw power_mw
+print vdd_mw vrst_mw vrefdac_mw iref_mw analog_mw
 .endc
 .end

@@ -2,10 +2,13 @@ bristdc supply ripple at a 500 ps input
 * ----------------------------------------------------------------------------
 * ripple.sp    code shift under a square ripple on VDD
 * ----------------------------------------------------------------------------
-* The first conversion runs on a quiet supply. The 50 mVpp, 93 MHz square
-* ripple with 1 ns edges then starts, centred on the nominal supply, for ten
-* more. The deck runs twice, the second time with the ripple half a period
-* later, and prints every code under its phase.
+* Conversions 1, 2 and 13 run on a quiet supply, and 2 and 13 are the
+* references. A 50 mVpp, 93 MHz square ripple with 1 ns edges, centred on the
+* nominal supply, covers conversions 3 to 12 (phase a) and, half a ripple
+* period later against the frames, 14 to 23 (phase b). One transient holds
+* both phases because the co-simulated logic cannot be restarted by a reset.
+* The first conversion after reset is not a reference, to keep any start-up
+* effect out of the shift.
 
 .include $ROOT/cells/bristdc.spice
 .include $ROOT/cells/sar_ctrl_cosim.spice
@@ -15,8 +18,10 @@ bristdc supply ripple at a 500 ps input
 .param width         = 24.9n
 .param gap           = 500p
 .param ripple_period = {1 / 93meg}
-.param ripple_start  = 85n
-.param ripple_delay  = 0
+.param phase_a       = 135n
+.param phase_b       = {685n + ripple_period / 2}
+.param cycles_a      = 46
+.param cycles_b      = 47
 
 .include $ROOT/benches/fixture.spice
 vtest  test_source 0 0
@@ -26,44 +31,48 @@ vosc   osc_source  0 pulse(0 {vdd} {start + gap} 100p 100p {width} {period})
 * ----------------------------------------------------------------------------
 * Ripple
 * ----------------------------------------------------------------------------
-* a 0 to 50 mV square in series with a -25 mV step that starts with it
-vsquare ripple_step vdd_disturb pulse(0 50m {ripple_start + ripple_delay} 1n 1n
-+ {ripple_period / 2 - 1n} {ripple_period})
-vstep   ripple_step 0 pwl(0 0 {ripple_start + ripple_delay} 0 {ripple_start + ripple_delay + 1n} -25m)
+* each phase is a 0 to 50 mV square in series with a -25 mV step that lasts
+* as long as the square
+vsquare_a wave_a vdd_disturb pulse(0 50m {phase_a} 1n 1n {ripple_period / 2 - 1n} {ripple_period} {cycles_a})
+vstep_a   wave_b wave_a pwl(0 0 {phase_a} 0 {phase_a + 1n} -25m
++ {phase_a + cycles_a * ripple_period} -25m {phase_a + cycles_a * ripple_period + 1n} 0)
+vsquare_b wave_c wave_b pulse(0 50m {phase_b} 1n 1n {ripple_period / 2 - 1n} {ripple_period} {cycles_b})
+vstep_b   0 wave_c pwl(0 0 {phase_b} 0 {phase_b + 1n} -25m
++ {phase_b + cycles_b * ripple_period} -25m {phase_b + cycles_b * ripple_period + 1n} 0)
 
 .save v(ref) v(osc) v(done) v(vdd) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0)
 
 .options klu
-.tran 50p 595n
+.tran 50p 1185n
 
 * ----------------------------------------------------------------------------
 * Read-out
 * ----------------------------------------------------------------------------
 .control
-foreach phase a b
-  if $phase eq b
-    alterparam ripple_delay = 5.37634n
-    reset
-  end
-  run
-  let half = 0.5 * v(vdd)[0]
-  let index = 1
-  while index le 11
-    meas tran tdone when v(done)=$&half rise=$&index
-    let tread = tdone + 1n
-    let code = 0
-    let weight = 1
-    foreach bit code0 code1 code2 code3 code4 code5 code6 code7
-      meas tran level find v($bit) at=$&tread
-      if level gt half
-        let code = code + weight
-      end
-      let weight = 2 * weight
+run
+let half = 0.5 * v(vdd)[0]
+let index = 1
+while index le 23
+  meas tran tdone when v(done)=$&half rise=$&index
+  let tread = tdone + 1n
+  let code = 0
+  let weight = 1
+  foreach bit code0 code1 code2 code3 code4 code5 code6 code7
+    meas tran level find v($bit) at=$&tread
+    if level gt half
+      let code = code + weight
     end
-    echo "ripple_$phase $&index code $&code"
-    let index = index + 1
+    let weight = 2 * weight
   end
+  if index ge 2
+    if index le 12
+      echo "ripple_a $&index code $&code"
+    else
+      echo "ripple_b $&index code $&code"
+    end
+  end
+  let index = index + 1
 end
 .endc
 .end

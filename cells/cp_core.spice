@@ -168,6 +168,14 @@ XNDG     NCD       test_b    VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=
 * when its switch closes and returns gate charge to IREF, and that kick must
 * be common to both modes to keep 16 x test gain equal to normal gain.
 
+* While UP is low a small PMOS parks each cascode source at VRST. The
+* cascodes are then cut off, so the node can no longer creep up through them
+* in weak inversion and pull TOP down for tens of ns after a pulse. On the
+* rising UP edge the parked charge also refills the collapsed drain node
+* below the switch, which TOP had to supply before. The PMOS turns off before
+* the UP switch turns on and back on after it opens, so VRST never feeds the
+* source device directly.
+
 * unit 1, always on TOP, its dump cascode held off
 * source device, W x L of 15 um2 for about 0.6% current sigma
 XSRC01   drain1    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -177,6 +185,8 @@ XSW01    drain1    UP        cas1      VSS  sky130_fd_pr__nfet_01v8  w=3      l=
 XCT01    TOP       NC        cas1      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 * dump cascode, copy of the TOP cascode
 XCD01    VDD       VSS       cas1      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+* hold switch, minimum, recharges the cascode source well inside 1 ns
+XHD01    cas1      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 * units 2 to 16 repeat unit 1, sizes and reasons alike, with the cascodes on NCT and NCD
 
 * unit 2
@@ -184,90 +194,105 @@ XSRC02   drain2    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=
 XSW02    drain2    UP        cas2      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT02    TOP       NCT       cas2      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD02    VDD       NCD       cas2      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD02    cas2      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 3
 XSRC03   drain3    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW03    drain3    UP        cas3      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT03    TOP       NCT       cas3      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD03    VDD       NCD       cas3      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD03    cas3      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 4
 XSRC04   drain4    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW04    drain4    UP        cas4      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT04    TOP       NCT       cas4      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD04    VDD       NCD       cas4      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD04    cas4      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 5
 XSRC05   drain5    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW05    drain5    UP        cas5      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT05    TOP       NCT       cas5      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD05    VDD       NCD       cas5      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD05    cas5      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 6
 XSRC06   drain6    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW06    drain6    UP        cas6      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT06    TOP       NCT       cas6      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD06    VDD       NCD       cas6      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD06    cas6      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 7
 XSRC07   drain7    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW07    drain7    UP        cas7      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT07    TOP       NCT       cas7      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD07    VDD       NCD       cas7      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD07    cas7      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 8
 XSRC08   drain8    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW08    drain8    UP        cas8      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT08    TOP       NCT       cas8      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD08    VDD       NCD       cas8      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD08    cas8      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 9
 XSRC09   drain9    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW09    drain9    UP        cas9      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT09    TOP       NCT       cas9      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD09    VDD       NCD       cas9      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD09    cas9      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 10
 XSRC10   drain10   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW10    drain10   UP        cas10     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT10    TOP       NCT       cas10     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD10    VDD       NCD       cas10     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD10    cas10     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 11
 XSRC11   drain11   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW11    drain11   UP        cas11     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT11    TOP       NCT       cas11     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD11    VDD       NCD       cas11     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD11    cas11     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 12
 XSRC12   drain12   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW12    drain12   UP        cas12     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT12    TOP       NCT       cas12     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD12    VDD       NCD       cas12     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD12    cas12     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 13
 XSRC13   drain13   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW13    drain13   UP        cas13     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT13    TOP       NCT       cas13     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD13    VDD       NCD       cas13     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD13    cas13     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 14
 XSRC14   drain14   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW14    drain14   UP        cas14     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT14    TOP       NCT       cas14     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD14    VDD       NCD       cas14     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD14    cas14     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 15
 XSRC15   drain15   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW15    drain15   UP        cas15     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT15    TOP       NCT       cas15     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD15    VDD       NCD       cas15     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD15    cas15     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unit 16
 XSRC16   drain16   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW16    drain16   UP        cas16     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT16    TOP       NCT       cas16     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD16    VDD       NCD       cas16     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHD16    cas16     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * TOP reset switch

@@ -51,9 +51,11 @@ covers it. A cover marked pending is listed in signoff/pending.
      - At ff_hot with t_LSB of 4.15 ps, a zero-gap code of 12 and I_CP 2% high,
        the 1 ns code reaches 258 and clips at 255.
      - medium
-     - K is chosen at ff_hot for a zero-gap code of 3 to 8; the other corners
-       need 3 or more.
-     - transfer bench at ff_hot (rows lsb, inl)
+     - K is chosen so that the zero-gap code stays at 0 or above at ss_cold and
+       the 1 ns code at 255 or below at ff_hot. The plan's zero-gap code of 3 to
+       8 at ff_hot is not reached, because the zero-gap offset does not follow
+       t_LSB over corners closely enough (see the failure log).
+     - transfer bench at ss_cold and ff_hot (rows lsb, inl, function)
    * - 5
      - At ss_cold the DAC switches move about 1.3 ns after the clock edge, so
        a comparator at T/2 + 0.2 ns leaves 0.45 ns to settle. d_cosim has no
@@ -129,6 +131,9 @@ Two more cases came from a second reading of the plan.
      - CODE and DONE changed on the same clock edge, so a register clocked by
        DONE could store an old or mixed code.
      - medium
-     - DONE rises one clock after CODE and falls when ARM rises again. CODE
-       holds until the eighth decision of the next conversion.
-     - transfer bench (row conversion_time holds the added cycle)
+     - DONE rises on the falling clock edge after CODE changes, which gives a
+       register clocked by DONE half a clock period (1.56 ns) of set-up. A
+       whole cycle, as first proposed, put DONE 39.4 ns after the later edge at
+       one clock phase. DONE falls half a cycle after ARM rises, and CODE holds
+       until the eighth decision of the next conversion.
+     - transfer bench (row conversion_time includes the half cycle)

@@ -43,3 +43,15 @@ near  post_ripple_shift {figure [lindex $result 1] code_shift_lsb} -0.9 1e-9
 set result [run_post testmode [file join $cases testmode_2pct.log]]
 equal post_testmode_exit  {lindex $result 0} 0
 near  post_testmode_ratio {figure [lindex $result 1] ratio_error_pct} 2.0 0.01
+
+set result [run_post pump [file join $cases pump_900ua.log]]
+equal post_pump_exit  {lindex $result 0} 0
+near  post_pump_icp   {figure [lindex $result 1] icp_ua} 900.0 1e-6
+near  post_pump_test  {figure [lindex $result 1] icp_test_ua} [expr {900.0 / 16 * 0.99}] 1e-6
+near  post_pump_toff  {figure [lindex $result 1] toff_ps} 10.0 1e-6
+near  post_pump_ratio {figure [lindex $result 1] ratio_error_pct} -1.0 1e-6
+equal post_pump_missing {lindex [run_post pump [file join $cases pump_missing.log]] 0} 1
+
+set result [run_post pfd [file join $cases pfd_slope1.log]]
+equal post_pfd_exit  {lindex $result 0} 0
+near  post_pfd_slope {figure [lindex $result 1] up_slope} 1.0 1e-9

@@ -54,7 +54,7 @@ proc post_ripple {text} {
 
 proc post_testmode {text} {
     foreach mode {normal test} {
-        set records [measure::records $text $mode {gap_ps code}]
+        set records [measure::records $text ${mode}_mode {gap_ps code}]
         if {[llength $records] < 4} {
             error "[llength $records] $mode conversions read, 4 or more needed"
         }
@@ -65,6 +65,42 @@ proc post_testmode {text} {
         gain_normal     $gain(normal) \
         gain_test       $gain(test) \
         ratio_error_pct [measure::ratio_error_pct $gain(normal) $gain(test) 16]]
+}
+
+# UP width against gap, fitted over the gaps from 0 to 1.28 ns
+proc post_pfd {text} {
+    set gaps {}
+    set widths {}
+    foreach record [measure::records $text pulse {gap_ps up_ps}] {
+        if {[dict get $record gap_ps] >= 0} {
+            lappend gaps [dict get $record gap_ps]
+            lappend widths [dict get $record up_ps]
+        }
+    }
+    if {[llength $gaps] < 4} {
+        error "[llength $gaps] pulses at gaps of 0 or more read, 4 or more needed"
+    }
+    print_figures [dict create up_slope [lindex [measure::fit_line $gaps $widths] 0]]
+}
+
+# charge per UP pulse in both modes: fC against ps gives mA
+proc post_pump {text} {
+    if {[regexp -line {readings missing} $text line]} {
+        error "the bench reports $line"
+    }
+    foreach mode {normal test} {
+        set records [measure::records $text pulse_$mode {width_ps charge_fc}]
+        if {[llength $records] < 4} {
+            error "[llength $records] $mode pulses read, 4 or more needed"
+        }
+        lassign [measure::fit_line [measure::column $records width_ps] \
+            [measure::column $records charge_fc]] slope($mode) intercept($mode)
+    }
+    print_figures [dict create \
+        icp_ua          [expr {$slope(normal) * 1e3}] \
+        icp_test_ua     [expr {$slope(test) * 1e3}] \
+        toff_ps         [expr {$intercept(normal) / $slope(normal)}] \
+        ratio_error_pct [measure::ratio_error_pct $slope(normal) $slope(test) 16]]
 }
 
 proc post_supply {text} {

@@ -52,9 +52,29 @@ write_case ripple_phases.log $ripple
 set testmode {}
 set index 0
 foreach gap {200 400 600 800 1000} {
-    lappend testmode "normal [incr index] gap_ps $gap code [expr {$gap * 0.2 + 10}]"
+    lappend testmode "normal_mode [incr index] gap_ps $gap code [expr {$gap * 0.2 + 10}]"
 }
 foreach gap {3200 6400 9600 12800 16000} {
-    lappend testmode "test [incr index] gap_ps $gap code [expr {$gap * 0.2 * 1.02 / 16 + 5}]"
+    lappend testmode "test_mode [incr index] gap_ps $gap code [expr {$gap * 0.2 * 1.02 / 16 + 5}]"
 }
 write_case testmode_2pct.log $testmode
+
+# pump: 900 uA with 10 ps of offset; test mode 1% under 1/16 of it
+set pump {}
+set index 0
+foreach width {250 500 800 1100 1400} {
+    lappend pump "pulse_normal [incr index] width_ps $width charge_fc [expr {0.9 * ($width + 10)}]"
+}
+foreach width {3200 6400 9600 12800 16000} {
+    lappend pump "pulse_test [incr index] width_ps $width charge_fc [expr {0.9 / 16 * 0.99 * $width + 3}]"
+}
+write_case pump_900ua.log $pump
+write_case pump_missing.log [linsert $pump 3 "test mode: 1 readings missing"]
+
+# PFD: UP width is the gap plus 117 ps, slope exactly 1; the -0.5 ns pulse is left out of the fit
+set pfd [list "pulse 0 gap_ps -500 up_ps 112"]
+set index 0
+foreach gap {0 250 500 1000 1280} {
+    lappend pfd "pulse [incr index] gap_ps $gap up_ps [expr {$gap + 117}]"
+}
+write_case pfd_slope1.log $pfd

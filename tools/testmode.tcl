@@ -1,0 +1,89 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# testmode.tcl    test-mode ratio from two runs of the testmode deck
+# ----------------------------------------------------------------------------
+# A command bench of signoff: it runs in the project root with SIGNOFF_DIR,
+# SIGNOFF_HEADER and SIGNOFF_NETLIST set, runs benches/testmode.sp once in
+# each mode with the same header (so the same mismatch sample), and prints
+# the gains and their ratio error. Any failed run or record ends it with an
+# error.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc fail {message} {
+    puts stderr "testmode.tcl: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# deck text with every ".include $ROOT/..." inlined and $ROOT replaced
+proc expand {text root} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> path]} {
+            lappend lines [expand [read_text [file join $root $path]] $root]
+        } else {
+            lappend lines [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return [join $lines \n]
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        fail "$name is not set; run this through signoff"
+    }
+}
+set root [pwd]
+set template [read_text [file join $root benches testmode.sp]]
+if {![regexp -line {^\.param test_mode = 0$} $template]} {
+    fail "benches/testmode.sp has no '.param test_mode = 0' line"
+}
+
+foreach mode {normal test} level {0 1} {
+    set lines [split [expand $template $root] \n]
+    set deck [join [concat \
+        [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \
+        [lrange $lines 1 end]] \n]
+    set deck [regsub -line {^\.param test_mode = 0$} $deck ".param test_mode = $level"]
+    set path [file join $env(SIGNOFF_DIR) testmode_$mode.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+
+    # one thread a run, from a .spiceinit beside the deck
+    set init [open [file join $env(SIGNOFF_DIR) .spiceinit] w]
+    puts $init "set num_threads=1"
+    close $init
+    set log [file join $env(SIGNOFF_DIR) testmode_$mode.log]
+    cd $env(SIGNOFF_DIR)
+    set failed [catch {exec ngspice -b $path > $log 2>@1} message]
+    cd $root
+    if {$failed} {
+        fail "ngspice failed in $mode mode: $message (see $log)"
+    }
+    set text [read_text $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {meas.*failed|error} $line]} {
+            fail "$mode mode: [string trim $line] (see $log)"
+        }
+    }
+    set records [measure::records $text conversion {gap_ps code}]
+    if {[llength $records] != 4} {
+        fail "$mode mode: [llength $records] conversions read, 4 expected"
+    }
+    foreach record $records {
+        puts [format "%-6s gap %8.1f ps  code %3d" $mode [dict get $record gap_ps] [dict get $record code]]
+    }
+    lassign [measure::fit_line [measure::column $records gap_ps] [measure::column $records code]] gain($mode)
+}
+
+puts [format "gain_normal      = %.6g" $gain(normal)]
+puts [format "gain_test        = %.6g" $gain(test)]
+puts [format "ratio_error_pct  = %.4g" [measure::ratio_error_pct $gain(normal) $gain(test) 16]]

@@ -15,7 +15,7 @@ bristdc input-referred time noise estimate from .noise
 *               pair integrates before the latch regenerates; t_int is
 *               measured by a transient
 * Voltage on TOP turns into time through the slope I_CP / C_TOP, with C_TOP
-* from a small-signal impedance at 10 MHz.
+* from a small-signal impedance at 10 MHz. tools/post.tcl adds the parts.
 
 
 vvdd   vdd 0 {vdd}
@@ -126,12 +126,11 @@ let comparator_volts = sqrt(input_variance[length(input_variance) - 1])
 let pump_ps       = noise1.pump_charge / op1.icp * 1e12
 let reset_ps      = noise4.top_volts * ac1.ctop / op1.icp * 1e12
 let comparator_ps = comparator_volts * ac1.ctop / op1.icp * 1e12
-let time_noise_ps = sqrt(pump_ps^2 + reset_ps^2 + comparator_ps^2)
 let comparator_mv = comparator_volts * 1e3
 let t_int_ps      = tran1.t_int * 1e12
 let ctop_pf       = ac1.ctop * 1e12
 let icp_ma        = op1.icp * 1e3
 print icp_ma ctop_pf t_int_ps comparator_mv
-print pump_ps reset_ps comparator_ps time_noise_ps
+print pump_ps reset_ps comparator_ps
 .endc
 .end

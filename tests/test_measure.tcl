@@ -83,3 +83,10 @@ near transfer_outlier  {dict get [measure::transfer_figures [ideal_records 5.0 7
 equal transfer_dip     {expr {[dict get [measure::transfer_figures [ideal_records 5.0 7 {7 -40}] 16] min_step] < 0}} 1
 fails transfer_count   {measure::transfer_figures [lrange [ideal_records 5.0 7] 0 14] 16} {*15 conversions read, 16 expected*}
 fails transfer_flat    {measure::transfer_figures [ideal_records 1e9 7] 16} {*do not change*}
+
+# ----------------------------------------------------------------------------
+# Noise sum
+# ----------------------------------------------------------------------------
+near rss_345    {measure::root_sum_square {3 4 12}} 13.0 1e-12
+near rss_sign   {measure::root_sum_square {-3 4}} 5.0 1e-12
+fails rss_empty {measure::root_sum_square {}} {*no values*}

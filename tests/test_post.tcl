@@ -55,3 +55,27 @@ equal post_pump_missing {lindex [run_post pump [file join $cases pump_missing.lo
 set result [run_post pfd [file join $cases pfd_slope1.log]]
 equal post_pfd_exit  {lindex $result 0} 0
 near  post_pfd_slope {figure [lindex $result 1] up_slope} 1.0 1e-9
+
+set result [run_post noise [file join $cases noise_parts.log]]
+equal post_noise_exit  {lindex $result 0} 0
+near  post_noise_sum   {figure [lindex $result 1] time_noise_ps} [expr {sqrt(0.36 + 0.64 + 1.44)}] 1e-5
+equal post_noise_twice {lindex [run_post noise [file join $cases noise_twice.log]] 0} 1
+
+# the test-mode command refuses to run outside signoff
+proc run_testmode_bare {} {
+    global root
+    set saved {}
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    set code [catch {exec tclsh [file join $root tools testmode.tcl] 2>@1} output]
+    dict for {name value} $saved {
+        set ::env($name) $value
+    }
+    return [list $code $output]
+}
+equal testmode_outside_signoff {lindex [run_testmode_bare] 0} 1
+equal testmode_says_why {string match "*SIGNOFF_DIR is not set*" [lindex [run_testmode_bare] 1]} 1

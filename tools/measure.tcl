@@ -128,6 +128,19 @@ proc measure::mean_shift {reference codes} {
     return [expr {[mean $codes] - $reference}]
 }
 
+# independent noise parts added as powers
+proc measure::root_sum_square {values} {
+    if {[llength $values] == 0} {
+        error "no values to add"
+    }
+    require_numbers value $values
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
 # error of a scaled gain against another, in percent
 proc measure::ratio_error_pct {gain scaled_gain scale} {
     require_numbers gain [list $gain $scaled_gain $scale]

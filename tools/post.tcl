@@ -83,6 +83,19 @@ proc post_pfd {text} {
     print_figures [dict create up_slope [lindex [measure::fit_line $gaps $widths] 0]]
 }
 
+# time noise parts printed by the deck, added as powers
+proc post_noise {text} {
+    set parts {}
+    foreach name {pump_ps reset_ps comparator_ps} {
+        set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+        if {[llength $values] != 2} {
+            error "[expr {[llength $values] / 2}] values of $name in the log, 1 expected"
+        }
+        lappend parts [lindex $values 1]
+    }
+    print_figures [dict create time_noise_ps [measure::root_sum_square $parts]]
+}
+
 # charge per UP pulse in both modes: fC against ps gives mA
 proc post_pump {text} {
     if {[regexp -line {readings missing} $text line]} {

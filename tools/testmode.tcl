@@ -42,16 +42,20 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set root [pwd]
 set template [read_text [file join $root benches testmode.sp]]
-if {![regexp -line {^\.param test_mode = 0$} $template]} {
-    fail "benches/testmode.sp has no '.param test_mode = 0' line"
+foreach pattern {{^\.param test_mode = 0$} {^\.tran 50p 440n$}} {
+    if {![regexp -line $pattern $template]} {
+        fail "benches/testmode.sp has no line matching $pattern"
+    }
 }
 
-foreach mode {normal test} level {0 1} {
+# normal mode ends after its fourth conversion at 20 MHz
+foreach mode {normal test} level {0 1} stop {240n 440n} {
     set lines [split [expand $template $root] \n]
     set deck [join [concat \
         [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \
         [lrange $lines 1 end]] \n]
     set deck [regsub -line {^\.param test_mode = 0$} $deck ".param test_mode = $level"]
+    set deck [regsub -line {^\.tran 50p 440n$} $deck ".tran 50p $stop"]
     set path [file join $env(SIGNOFF_DIR) testmode_$mode.sp]
     set channel [open $path w]
     puts $channel $deck

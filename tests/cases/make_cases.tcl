@@ -78,3 +78,7 @@ foreach gap {0 250 500 1000 1280} {
     lappend pfd "pulse [incr index] gap_ps $gap up_ps [expr {$gap + 117}]"
 }
 write_case pfd_slope1.log $pfd
+
+# noise parts of 0.6, 0.8 and 1.2 ps add to 1.562 ps; a second pump line is garbled input
+write_case noise_parts.log [list "icp_ma = 0.9" "pump_ps = 0.6" "reset_ps = 0.8" "comparator_ps = 1.2"]
+write_case noise_twice.log [list "pump_ps = 0.6" "pump_ps = 0.7" "reset_ps = 0.8" "comparator_ps = 1.2"]

@@ -64,7 +64,30 @@ both modes.
 6.4 **Reset switch too weak.** 373 ohm at tt with a 24 um PMOS. It is now an 80 um PMOS with a stronger driver (220 ohm
 at ss_cold).
 
-6.5 **Range lost to the zero-gap offset.** The zero-gap charge corresponds to about 285 ps at every corner, of which the
-pump's turn-on part does not follow t_LSB. With K = 22 the 1 ns code clipped at ff_hot, and no K held the 0 to 1 ns
-sweep inside 8 bits at both ss_cold and ff_hot. The diode was widened by 3% to centre t_LSB and K raised to 44; the
-turn-on offset of the pump is being reduced.
+6.5 **Range lost to the zero-gap offset.** The zero-gap charge corresponded to about 285 ps at every corner, and the
+pump's part of it (152 ps at tt) grew from ss_cold to ff_hot while t_LSB shrank. With K = 22 the 1 ns code clipped at
+ff_hot, and no K held the 0 to 1 ns sweep inside 8 bits at both ss_cold and ff_hot. The cause was the node between
+each unit's switch and its cascode, which floated while UP was low and was charged from TOP through the cascode, and
+which had to be refilled from TOP at every UP edge. A minimum PMOS now holds that node at VRST while UP is low, which took
+the pump's part to -40, -5 and +17 ps at ss_cold, tt and ff_hot and the drift of TOP after a pulse from -10 mV to under
+2 mV. The diode was widened by 3% to centre t_LSB, and K is 18. The margin is still thin: the zero-gap code is 1 at
+ss_cold and the 1 ns code 254 at ff_hot, because the remaining offset moves by about 11 LSB between those corners.
+
+## 7 Benches
+
+7.1 **d_cosim cannot be reset.** A second transient after `reset` (alterparam for the supply or the ripple phase) found
+the co-simulator with no ports. The ripple and supply benches now hold both of their cases in one transient.
+
+7.2 **TEST needs hundreds of nanoseconds.** Switching TEST shares charge between the cascode lines, whose 5 pF recover
+through the 20 uA bias, so the first test-mode pulse after TEST rose read 255. The test-mode bench is now a command bench
+that runs one deck a mode, each from an operating point with TEST in place, with the same mismatch sample.
+
+7.3 **Test-mode pulse clipped at 0.** With K = 44 the 3.2 ns test-mode pulse read 0, and the fit through it missed the
+ratio by 4%. K = 18 keeps it on scale.
+
+7.4 **Node names read as records.** The operating-point listing of a node named like a record tag (test, ripple_a) was
+taken for a garbled record and stopped the figures. Record tags now differ from every node name.
+
+7.5 **First conversion as a reference.** The ripple bench first compared against the first conversion after reset,
+which read 2 codes above the settled ones and gave a shift of -2.2 LSB. The references are now settled quiet
+conversions.

@@ -8,7 +8,7 @@ BUILD   := build
 
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 
-.PHONY: all rtl test transfer signoff ci clean
+.PHONY: all rtl test transfer range signoff ci clean
 
 all: rtl
 
@@ -31,6 +31,11 @@ test: rtl
 transfer: rtl
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
 	@grep '^conversion' $(BUILD)/signoff/bristdc.sim.transfer/spec/transfer/$(CORNER)/run.log
+
+# codes outside the sweep, for the datasheet window
+range: rtl
+	$(SIGNOFF) sim $(CONFIG) range --corner $(CORNER)
+	@grep '^range_code' $(BUILD)/signoff/bristdc.sim.range/spec/range/$(CORNER)/run.log
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

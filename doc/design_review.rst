@@ -91,9 +91,10 @@ covers it. A cover marked pending is listed in signoff/pending.
      - ARM is low for about 45 ns after the later edge, so a gap held at +10 ns
        reads 255 and the zero-gap code in turn.
      - medium
-     - The datasheet states the window of about -7 to +8 ns in which codes hold
-       their meaning.
-     - range bench, pending
+     - The datasheet states the window in which codes hold their meaning. The
+       range bench at tt puts it at about -7 to +7 ns, because ARM stays low
+       for about 43 ns after the later edge.
+     - range bench (make range), at tt only
    * - 10
      - Binary legs on the diode cannot give both a 0.80 to 1.25 span and steps
        of 6.5% or less.

@@ -37,7 +37,8 @@ units of the offset branch.
 
 Every figure below comes from the schematic netlists with estimated wire loads, through `signoff run
 signoff/bristdc.toml` on commit b542dcb (run 1, which ended SIGNOFF FAIL before the pending list existed, with every
-built row met). The logic runs in d_cosim behind bridges
+built row met). The CI run of commit 143fa4d (run 2, `.ci/run` on a clean clone with an empty HOME) gave the same
+figures and ended SIGNOFF OPEN. The logic runs in d_cosim behind bridges
 with the ss_cold clock-to-output of the kit flip-flop. No block is drawn yet, so no figure is from an extracted layout.
 The table lists the rows of the specification first, then the rows of the project's own.
 
@@ -83,6 +84,22 @@ at ff_hot, so the offset branch leaves little margin at the ends of the range.
 
 Rows marked pending stand in signoff/pending with their reason, and CI prints that list.
 
+### 1.1 Range outside the sweep
+
+ARM stays low for about 43 ns after the later edge, and an input edge in that time is lost. The range bench (`make
+range`, run at tt only) holds each gap for three frames at 20 MHz and gave the following codes, in the order of the
+conversions that completed.
+
+| Gap | Codes | Reading |
+|---|---|---|
+| -8 ns | 5, 255 | the next OSC edge comes before ARM rises and is lost, so the next REF edge is measured to the OSC edge after it |
+| -7 ns | 5, 5, 5 | zero-gap code, as for any negative gap |
+| +8 ns | 255, 5 | the next REF edge is lost, so OSC leads by 42 ns in the next conversion |
+| +10 ns | 255, 5 | as at +8 ns |
+
+Codes therefore hold their meaning for gaps from about -7 to +7 ns at typical. Gaps below zero read as the zero-gap code
+and gaps beyond the range read 255. The other corners were not run.
+
 ## 2 Use
 
 The set-up needs the machine image of this project: ngspice 45 with d_cosim and Icarus co-simulation, Icarus
@@ -117,7 +134,8 @@ The design is organised as follows.
 
 The transfer deck at typical took about 11.5 minutes of CPU time (686 s for its one ngspice process in `signoff sim
 signoff/bristdc.toml transfer --corner tt`), against a budget of 6 minutes. The whole `signoff run` took 31 minutes of
-wall time on 8 cores (1852 s, run 1), against a CI budget of 30 minutes. Both are over budget. Most of the time goes into the 16 conversions of
+wall time on 8 cores (1852 s in run 1, and 1819 s for the whole of `.ci/run` in run 2), against a CI budget of 30
+minutes. Both are over budget. Most of the time goes into the 16 conversions of
 the transfer deck at each corner and the ten mismatch samples of the test-mode bench. The benches use KLU and a 50 ps
 step limit with ngspice's own time-step control of 1 for XSPICE parts, because a looser control resolved the
 comparator's race wrongly (failure log, section 2).
@@ -125,4 +143,4 @@ comparator's race wrongly (failure log, section 2).
 ## 5 Not built yet
 
 The drawn pump core with its extraction, the real-number model, the logic's self-checking bench and flow, the trim
-procedure, the range bench, the planted faults and the datasheet are not built. Each stands in signoff/pending.
+procedure, the planted faults and the datasheet are not built. Each stands in signoff/pending.

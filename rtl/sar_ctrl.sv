@@ -118,8 +118,8 @@ module sar_ctrl (
     // DONE
     // ------------------------------------------------------------------------
     // DONE rises on the falling edge after CODE changes, so a register clocked
-    // by DONE sees CODE settled for half a clock period. A whole cycle would
-    // put DONE past 40 ns after the later edge at the worst clock phase.
+    // by DONE sees CODE settled for half a clock period. A whole cycle put DONE
+    // 39.4 ns after the later edge at one clock phase, with no room left.
     always_ff @(negedge clk or negedge ready) begin
         if (!ready)            done <= 1'b0;
         else if (result_ready) done <= 1'b1;

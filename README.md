@@ -133,13 +133,13 @@ The design is organised as follows.
 ## 4 Run time
 
 The transfer deck at typical took about 11.5 minutes of CPU time (686 s for its one ngspice process in `signoff sim
-signoff/bristdc.toml transfer --corner tt`), against a budget of 6 minutes. The whole `signoff run` took 30 to 31 minutes of
-wall time on 8 cores (1852 s in run 1, and 1819 s for the whole of `.ci/run` in run 2), against a CI budget of 30
-minutes. The CI run of commit a11cfee took 1580 s on an otherwise idle machine (run 3). The transfer deck is over its
-budget, and the whole run is at the edge of its own. Most of the time goes into the 16 conversions of the transfer deck at each corner, the
-22 conversions of the ripple deck and the ten mismatch samples of the test-mode bench. The benches use KLU and a 50 ps
-step limit with ngspice's own time-step control of 1 for XSPICE parts, because a looser control resolved the
-comparator's race wrongly (failure log, section 2).
+signoff/bristdc.toml transfer --corner tt`), against a budget of 6 minutes. The whole `signoff run` took 30 to 31
+minutes of wall time on 8 cores (1852 s in run 1, and 1819 s for the whole of `.ci/run` in run 2), against a CI budget
+of 30 minutes. The CI run of commit a11cfee took 1580 s on an otherwise idle machine (run 3). The transfer deck is
+over its budget, and the whole run is at the edge of its own. Most of the time goes into the 16 conversions of the
+transfer deck at each corner, the 22 conversions of the ripple deck and the ten mismatch samples of the test-mode
+bench. The benches use KLU and a 50 ps step limit with ngspice's own time-step control of 1 for XSPICE parts, because
+a looser control resolved the comparator's race wrongly (failure log, section 2).
 
 The fits, INL, ratios, shifts and the noise sum are computed in Tcl and tested. The integration of the noise spectra
 over frequency is done in the noise deck's own control block and has no test of its own.

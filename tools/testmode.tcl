@@ -8,7 +8,7 @@
 # the gains and their ratio error. Any failed run or record ends it with an
 # error.
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] post.tcl]
 
 proc fail {message} {
     puts stderr "testmode.tcl: $message"
@@ -49,6 +49,7 @@ foreach pattern {{^\.param test_mode = 0$} {^\.tran 50p 440n$}} {
 }
 
 # normal mode ends after its fourth conversion at 20 MHz
+set lines {}
 foreach mode {normal test} level {0 1} stop {240n 440n} {
     set lines [split [expand $template $root] \n]
     set deck [join [concat \
@@ -84,10 +85,12 @@ foreach mode {normal test} level {0 1} stop {240n 440n} {
     }
     foreach record $records {
         puts [format "%-6s gap %8.1f ps  code %3d" $mode [dict get $record gap_ps] [dict get $record code]]
+        lappend lines [format "%s_mode %d gap_ps %s code %s" $mode [dict get $record index] \
+            [dict get $record gap_ps] [dict get $record code]]
     }
-    lassign [measure::fit_line [measure::column $records gap_ps] [measure::column $records code]] gain($mode)
 }
 
-puts [format "gain_normal      = %.6g" $gain(normal)]
-puts [format "gain_test        = %.6g" $gain(test)]
-puts [format "ratio_error_pct  = %.4g" [measure::ratio_error_pct $gain(normal) $gain(test) 16]]
+# same figures as a deck bench with post.tcl
+if {[catch {post_testmode [join $lines \n]} message]} {
+    fail $message
+}

@@ -37,6 +37,9 @@ of either sign gave the same answer. Inverters now isolate the latch outputs ahe
 recovers through its 50 ohm, so the inputs differed by millivolts. A 3.2 pF MIM capacitor on VRST inside the comparator
 brought this below the 0.4 mV cases.
 
+3.4 **Power above its share (open).** The comparator with its clock buffer and delay line takes about 113 uW at tt,
+against a share of 100 uW. The clock buffer and the six-stage delay line alone take 49 to 63 uW. No fix is in yet.
+
 ## 4 DAC
 
 4.1 **Slow settling at ss_cold (0.39 LSB).** The break-before-make driver took 0.46 ns and the VREFDAC switch had little
@@ -49,6 +52,9 @@ in the reset gate gives 117 ps.
 
 5.2 **Short pulses lost width.** Driving UP from Q produced a runt pulse at zero gap, because of a Miller step from the
 reset gate. UP is now driven from the slave's storage node through a larger first stage.
+
+5.3 **Power above its share (open).** The PFD takes 58 uW at tt against a share of 50 uW. Most of it is the charge of
+the UP and DN drivers into their two 150 fF loads with 60 ps edges. No fix is in yet.
 
 ## 6 Charge pump
 

@@ -49,7 +49,7 @@ foreach pattern {{^\.param test_mode = 0$} {^\.tran 50p 440n$}} {
 }
 
 # normal mode ends after its fourth conversion at 20 MHz
-set lines {}
+set mode_records {}
 foreach mode {normal test} level {0 1} stop {240n 440n} {
     set lines [split [expand $template $root] \n]
     set deck [join [concat \
@@ -85,12 +85,12 @@ foreach mode {normal test} level {0 1} stop {240n 440n} {
     }
     foreach record $records {
         puts [format "%-6s gap %8.1f ps  code %3d" $mode [dict get $record gap_ps] [dict get $record code]]
-        lappend lines [format "%s_mode %d gap_ps %s code %s" $mode [dict get $record index] \
+        lappend mode_records [format "%s_mode %d gap_ps %s code %s" $mode [dict get $record index] \
             [dict get $record gap_ps] [dict get $record code]]
     }
 }
 
 # same figures as a deck bench with post.tcl
-if {[catch {post_testmode [join $lines \n]} message]} {
+if {[catch {post_testmode [join $mode_records \n]} message]} {
     fail $message
 }

@@ -25,6 +25,9 @@ rtest   test_source test 1k
 rtrim2  high trim2 1k
 rtrim1  0    trim1 1k
 rtrim0  0    trim0 1k
+* ARM first rises 15 ns after RST_N releases (20.2 ns at ss_cold). Benches
+* place their first input edge at 24.375 ns or later and move it only by whole
+* clock periods, because the DONE time depends on its phase against CLK.
 vrst_n  rst_n_source 0 pwl(0 0 5n 0 5.1n {vdd})
 rrst_n  rst_n_source rst_n 1k
 

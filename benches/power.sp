@@ -11,7 +11,7 @@ bristdc power at 20 MS/s with a 500 ps input
 .include $ROOT/cells/sar_ctrl_cosim.spice
 
 .param period = 50n
-.param start  = 40n
+.param start  = 24.375n
 .param width  = 24.9n
 .param gap    = 500p
 
@@ -24,15 +24,15 @@ vosc   osc_source  0 pulse(0 {vdd} {start + gap} 100p 100p {width} {period})
 .save v(vdd) v(vdd_source) v(iref) i(vvdd) i(vvrst) i(vvrefdac) v(done)
 
 .options klu
-.tran 50p 290n
+.tran 50p 274.375n
 
 .control
 run
-meas tran current_vdd     avg i(vvdd)     from=90n to=290n
-meas tran current_vrst    avg i(vvrst)    from=90n to=290n
-meas tran current_vrefdac avg i(vvrefdac) from=90n to=290n
-meas tran voltage_iref    avg v(iref)     from=90n to=290n
-meas tran voltage_vdd     avg v(vdd_source) from=90n to=290n
+meas tran current_vdd     avg i(vvdd)     from=74.375n to=274.375n
+meas tran current_vrst    avg i(vvrst)    from=74.375n to=274.375n
+meas tran current_vrefdac avg i(vvrefdac) from=74.375n to=274.375n
+meas tran voltage_iref    avg v(iref)     from=74.375n to=274.375n
+meas tran voltage_vdd     avg v(vdd_source) from=74.375n to=274.375n
 let half = 0.5 * voltage_vdd
 meas tran conversions     when v(done)=$&half rise=5
 let vdd_power     = -voltage_vdd * current_vdd

@@ -10,7 +10,7 @@ bristdc codes outside the 0 to 1 ns sweep
 .include $ROOT/cells/sar_ctrl_cosim.spice
 
 .param period = 50n
-.param start  = 50n
+.param start  = 34.375n
 .param width  = 24.9n
 
 .include $ROOT/benches/fixture.spice
@@ -28,7 +28,7 @@ vosc3  osc_source osc_s3  pulse(0 {vdd} {start + 9*period + 10n}    100p 100p {w
 + v(code3) v(code2) v(code1) v(code0)
 
 .options klu
-.tran 50p 660n
+.tran 50p 645n
 
 * ----------------------------------------------------------------------------
 * Read-out

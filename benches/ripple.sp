@@ -14,12 +14,12 @@ bristdc supply ripple at a 500 ps input
 .include $ROOT/cells/sar_ctrl_cosim.spice
 
 .param period        = 50n
-.param start         = 40n
+.param start         = 24.375n
 .param width         = 24.9n
 .param gap           = 500p
 .param ripple_period = {1 / 93meg}
-.param phase_a       = 135n
-.param phase_b       = {685n + ripple_period / 2}
+.param phase_a       = 119.375n
+.param phase_b       = {669.375n + ripple_period / 2}
 .param cycles_a      = 46
 .param cycles_b      = 47
 
@@ -44,7 +44,7 @@ vstep_b   0 wave_c pwl(0 0 {phase_b} 0 {phase_b + 1n} -25m
 + v(code3) v(code2) v(code1) v(code0)
 
 .options klu
-.tran 50p 1185n
+.tran 50p 1170n
 
 * ----------------------------------------------------------------------------
 * Read-out

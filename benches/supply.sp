@@ -12,11 +12,11 @@ bristdc gain at both ends of the supply range
 .include $ROOT/cells/sar_ctrl_cosim.spice
 
 .param period = 50n
-.param start  = 40n
+.param start  = 24.375n
 .param width  = 24.9n
 
 .include $ROOT/benches/fixture.spice
-vstep  vdd_disturb 0 pwl(0 {1.71 - vdd} 232n {1.71 - vdd} 236n {1.89 - vdd})
+vstep  vdd_disturb 0 pwl(0 {1.71 - vdd} 216.375n {1.71 - vdd} 220.375n {1.89 - vdd})
 vtest  test_source 0 0
 vref   ref_source  0 pulse(0 {vdd} {start} 100p 100p {width} {period})
 
@@ -34,7 +34,7 @@ vosc8  osc_source osc_s8  pulse(0 {vdd} {start + 8*period + 0.75n} 100p 100p {wi
 + v(code3) v(code2) v(code1) v(code0)
 
 .options klu
-.tran 50p 490n
+.tran 50p 470n
 
 * ----------------------------------------------------------------------------
 * Read-out

@@ -5,16 +5,17 @@ bristdc test-mode gain against normal gain
 * tools/testmode.tcl runs this deck twice, once a mode, each time from an
 * operating point with TEST already in place, because the cascode lines take
 * hundreds of nanoseconds to follow TEST. Normal mode takes four gaps from
-* 0.25 to 1 ns at 20 MHz, test mode four gate pulses from 3.2 to 16 ns with
-* REF at 10 MHz, as on the tester.
+* 0.25 to 1 ns at 20 MHz, test mode four gate pulses from 3.2 to 16 ns in
+* frames of 70 ns. The tester runs REF at 100 ns or slower, but 70 ns still
+* holds the longest pulse and its conversion and saves simulation time.
 
 .include $ROOT/cells/bristdc.spice
 .include $ROOT/cells/sar_ctrl_cosim.spice
 
 .param test_mode = 0
-.param start     = 40n
-.param frame     = {test_mode ? 100n : 50n}
-.param width     = {test_mode ? 45n : 24.9n}
+.param start     = 24.375n
+.param frame     = {test_mode ? 70n : 50n}
+.param width     = {test_mode ? 35n : 24.9n}
 .param gap1      = {test_mode ? 3.2n : 0.25n}
 .param gap2      = {test_mode ? 7.5n : 0.5n}
 .param gap3      = {test_mode ? 11.7n : 0.75n}
@@ -35,7 +36,7 @@ vosc3  osc_source osc_s3  pulse(0 {vdd} {start + 3*frame + gap4} 100p 100p {widt
 + v(code3) v(code2) v(code1) v(code0)
 
 .options klu
-.tran 50p 440n
+.tran 50p 300n
 
 * ----------------------------------------------------------------------------
 * Read-out

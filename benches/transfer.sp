@@ -9,7 +9,7 @@ bristdc transfer over 16 gaps from 0 to 1 ns at 20 MS/s
 .include $ROOT/cells/sar_ctrl_cosim.spice
 
 .param period = 50n
-.param start  = 40n
+.param start  = 24.375n
 .param width  = 24.9n
 .param step   = {1n / 15}
 
@@ -43,7 +43,7 @@ vosc15 osc_source osc_s15 pulse(0 {vdd} {start + 15*period +  8*step} 100p 100p 
 + v(code3) v(code2) v(code1) v(code0) v(xtdc.top)
 
 .options klu
-.tran 50p 850n
+.tran 50p 820n
 
 * ----------------------------------------------------------------------------
 * Read-out

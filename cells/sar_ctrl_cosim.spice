@@ -10,8 +10,9 @@
 
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"] delay=1p
 
-.subckt sar_ctrl CLK RST_N EVT COMP ARM RSTTOP CMPEN OFS
+.subckt sar_ctrl CLK RST_N EVT COMP TRIM2 TRIM1 TRIM0 ARM RSTTOP CMPEN OFS
 + DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0
++ THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1
 + CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE VDD VSS
 
 .model sar_in        adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -19,11 +20,12 @@
 .model sar_out       dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 
 * inputs
-ain [CLK RST_N EVT COMP] [clk_d rst_n_d evt_d comp_d] sar_in
+ain [CLK RST_N EVT COMP TRIM2 TRIM1 TRIM0] [clk_d rst_n_d evt_d comp_d trim2_d trim1_d trim0_d] sar_in
 
 * logic
-alogic [clk_d rst_n_d evt_d comp_d]
+alogic [clk_d rst_n_d evt_d comp_d trim2_d trim1_d trim0_d]
 + [arm_d rsttop_d cmpen_d ofs_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
++  therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d
 +  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d] sar_logic
 
 * clock to output
@@ -39,6 +41,13 @@ adly_dac3   dac3_d   dac3_t   sar_clk_to_q
 adly_dac2   dac2_d   dac2_t   sar_clk_to_q
 adly_dac1   dac1_d   dac1_t   sar_clk_to_q
 adly_dac0   dac0_d   dac0_t   sar_clk_to_q
+adly_therm7 therm7_d therm7_l sar_clk_to_q
+adly_therm6 therm6_d therm6_l sar_clk_to_q
+adly_therm5 therm5_d therm5_l sar_clk_to_q
+adly_therm4 therm4_d therm4_l sar_clk_to_q
+adly_therm3 therm3_d therm3_l sar_clk_to_q
+adly_therm2 therm2_d therm2_l sar_clk_to_q
+adly_therm1 therm1_d therm1_l sar_clk_to_q
 adly_code7  code7_d  code7_t  sar_clk_to_q
 adly_code6  code6_d  code6_t  sar_clk_to_q
 adly_code5  code5_d  code5_t  sar_clk_to_q
@@ -49,14 +58,49 @@ adly_code1  code1_d  code1_t  sar_clk_to_q
 adly_code0  code0_d  code0_t  sar_clk_to_q
 adly_done   done_d   done_t   sar_clk_to_q
 
+* thermometer lines at the operating point
+* d_cosim holds every output low at the operating point and until its first
+* input event, so the THERM lines would start at TRIM 000 and the IREF line
+* would then take about 1 us to settle. While RST_N is low a look-up decode of
+* the TRIM pins drives them, and the RTL lines take over when RST_N releases.
+* The first input of a d_lut is the low bit of its table index.
+.model sar_trim_ge7   d_lut table_values="00000001" rise_delay=1p fall_delay=1p
+.model sar_trim_ge6   d_lut table_values="00000011" rise_delay=1p fall_delay=1p
+.model sar_trim_ge5   d_lut table_values="00000111" rise_delay=1p fall_delay=1p
+.model sar_trim_ge4   d_lut table_values="00001111" rise_delay=1p fall_delay=1p
+.model sar_trim_ge3   d_lut table_values="00011111" rise_delay=1p fall_delay=1p
+.model sar_trim_ge2   d_lut table_values="00111111" rise_delay=1p fall_delay=1p
+.model sar_trim_ge1   d_lut table_values="01111111" rise_delay=1p fall_delay=1p
+.model sar_therm_hold d_lut table_values="01010011" rise_delay=1p fall_delay=1p
+
+adec_therm7  [trim0_d trim1_d trim2_d]      therm7_r sar_trim_ge7
+adec_therm6  [trim0_d trim1_d trim2_d]      therm6_r sar_trim_ge6
+adec_therm5  [trim0_d trim1_d trim2_d]      therm5_r sar_trim_ge5
+adec_therm4  [trim0_d trim1_d trim2_d]      therm4_r sar_trim_ge4
+adec_therm3  [trim0_d trim1_d trim2_d]      therm3_r sar_trim_ge3
+adec_therm2  [trim0_d trim1_d trim2_d]      therm2_r sar_trim_ge2
+adec_therm1  [trim0_d trim1_d trim2_d]      therm1_r sar_trim_ge1
+ahold_therm7 [therm7_r therm7_l rst_n_d] therm7_t sar_therm_hold
+ahold_therm6 [therm6_r therm6_l rst_n_d] therm6_t sar_therm_hold
+ahold_therm5 [therm5_r therm5_l rst_n_d] therm5_t sar_therm_hold
+ahold_therm4 [therm4_r therm4_l rst_n_d] therm4_t sar_therm_hold
+ahold_therm3 [therm3_r therm3_l rst_n_d] therm3_t sar_therm_hold
+ahold_therm2 [therm2_r therm2_l rst_n_d] therm2_t sar_therm_hold
+ahold_therm1 [therm1_r therm1_l rst_n_d] therm1_t sar_therm_hold
+
 * outputs
 aout [arm_t rsttop_t cmpen_t ofs_t dac7_t dac6_t dac5_t dac4_t dac3_t dac2_t dac1_t dac0_t
++     therm7_t therm6_t therm5_t therm4_t therm3_t therm2_t therm1_t
 +     code7_t code6_t code5_t code4_t code3_t code2_t code1_t code0_t done_t]
 +    [ARM RSTTOP CMPEN OFS DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0
++     THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1
 +     CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE] sar_out
 
-* input pin loads of the kit flip-flops (about 1.8 fF)
-cin_clk  CLK  VSS 2f
-cin_evt  EVT  VSS 2f
-cin_comp COMP VSS 2f
+* input pin loads of the kit cells (about 1.8 fF)
+cin_clk   CLK   VSS 2f
+cin_evt   EVT   VSS 2f
+cin_comp  COMP  VSS 2f
+cin_trim2 TRIM2 VSS 2f
+cin_trim1 TRIM1 VSS 2f
+cin_trim0 TRIM0 VSS 2f
 .ends sar_ctrl

@@ -8,11 +8,13 @@ module sar_ctrl (
     input  logic       rst_n,
     input  logic       evt,
     input  logic       comp,
+    input  logic [2:0] trim,
     output logic       arm,
     output logic       rsttop,
     output logic       cmpen,
     output logic       ofs,
     output logic [7:0] dac,
+    output logic [7:1] therm,
     output logic [7:0] code,
     output logic       done
 );
@@ -22,6 +24,15 @@ module sar_ctrl (
         ARMED = 2'd1,
         TRIAL = 2'd2
     } state_t;
+
+    // ------------------------------------------------------------------------
+    // Trim decode
+    // ------------------------------------------------------------------------
+    // TRIM is static, so the thermometer lines come straight from the pins
+    // with no register and hold their value through reset.
+    always_comb
+        for (int j = 1; j <= 7; j++)
+            therm[j] = (trim >= 3'(j));
 
     // ------------------------------------------------------------------------
     // Reset synchroniser

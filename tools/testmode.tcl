@@ -42,7 +42,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set root [pwd]
 set template [read_text [file join $root benches testmode.sp]]
-foreach pattern {{^\.param test_mode = 0$} {^\.tran 50p 440n$}} {
+foreach pattern {{^\.param test_mode = 0$} {^\.tran 50p 300n$}} {
     if {![regexp -line $pattern $template]} {
         fail "benches/testmode.sp has no line matching $pattern"
     }
@@ -50,13 +50,13 @@ foreach pattern {{^\.param test_mode = 0$} {^\.tran 50p 440n$}} {
 
 # normal mode ends after its fourth conversion at 20 MHz
 set mode_records {}
-foreach mode {normal test} level {0 1} stop {240n 440n} {
+foreach mode {normal test} level {0 1} stop {220n 300n} {
     set lines [split [expand $template $root] \n]
     set deck [join [concat \
         [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \
         [lrange $lines 1 end]] \n]
     set deck [regsub -line {^\.param test_mode = 0$} $deck ".param test_mode = $level"]
-    set deck [regsub -line {^\.tran 50p 440n$} $deck ".tran 50p $stop"]
+    set deck [regsub -line {^\.tran 50p 300n$} $deck ".tran 50p $stop"]
     set path [file join $env(SIGNOFF_DIR) testmode_$mode.sp]
     set channel [open $path w]
     puts $channel $deck

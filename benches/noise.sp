@@ -29,7 +29,7 @@ riref  iref 0 1meg
 * ----------------------------------------------------------------------------
 vvrst1 vrst1_source 0 dc 1.2 ac 1
 rvrst1 vrst1_source vrst1 50
-xpump1 iref high low low low low high top1 vrst1 vdd 0 cp_core
+xpump1 iref low low low high high high high low low high top1 vrst1 vrefdac vdd 0 cp_core
 xdac1  top1 low low low low low low low low low vrefdac vdd 0 cdac
 xcmp1  top1 vrst1 low low comp1 clko1 vdd 0 comparator
 vvrefdac vrefdac_source 0 0.5
@@ -42,7 +42,7 @@ iiref2 0 iref2 20u
 riref2 iref2 0 1meg
 vvrst2 vrst2 0 1.2
 vtop2  top2 0 dc 1.0 ac 1
-xpump2 iref2 high low low low high low top2 vrst2 vdd 0 cp_core
+xpump2 iref2 low low low high high high high low high low top2 vrst2 vrefdac vdd 0 cp_core
 hsense sense2 0 vtop2 1
 
 * ----------------------------------------------------------------------------
@@ -75,7 +75,7 @@ xcmp4  top4 vrst4 clk4 high comp4 clko4 vdd 0 comparator
 vvrst5 vrst5 0 1.2
 rbias5 vrst5 top5 1g
 iac5   0 top5 dc 0 ac 1
-xpump5 iref high low low low low low top5 vrst5 vdd 0 cp_core
+xpump5 iref low low low high high high high low low low top5 vrst5 vrefdac vdd 0 cp_core
 xdac5  top5 low low low low low low low low low vrefdac vdd 0 cdac
 xcmp5  top5 vrst5 low low comp5 clko5 vdd 0 comparator
 

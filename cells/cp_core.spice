@@ -2,142 +2,72 @@
 * cp_core.spice    cascoded NMOS charge pump with trim and reset
 * ------------------------------------------------------------
 
-.subckt cp_core IREF TRIM2 TRIM1 TRIM0 TEST UP RSTTOP TOP VRST VDD VSS
+.subckt cp_core IREF THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 TEST UP RSTTOP TOP VRST VREFDAC VDD VSS
 
 * ------------------------------------------------------------
 * Reference diode and trim legs
 * ------------------------------------------------------------
 
-* The IREF pin is the unit gate line. TRIM sets the diode width to
-* W(100) x 1.057^(code-4) from a base leg and seven thermometer legs. Each
-* leg is switched in its drain, so its gate stays on IREF and the gate line
-* sees no step when the code changes. Leg lengths were trimmed in simulation
-* at tt for equal 5.7% steps. The whole diode was then made 3% wider to centre
-* t_LSB between ss_cold and ff_hot.
+* The IREF pin is the unit gate line. The thermometer lines from the logic
+* set the diode width to W(100) x 1.057^(code-4) from a base leg and seven
+* legs, THERM<j> high for a TRIM code of j or more. Each leg is switched in
+* its drain, so its gate stays on IREF and the gate line sees no step when
+* the code changes. Leg lengths were trimmed in simulation at tt for equal
+* 5.7% steps. The whole diode was then made 4.5% wider, which centres t_LSB
+* between the fastest and the slowest crossed corners.
 
 * base leg, 0.80 x W(100), L as the unit source devices
-XDIO     IREF      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=2.96   l=1.5    ad=0.858 as=0.858 pd=6.50 ps=6.50
+XDIO     IREF      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=3.004  l=1.5    ad=0.871 as=0.871 pd=6.59 ps=6.59
 * leg 1, 4.57% of W(100), narrow devices drawn long
-XLEG1    leg1      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.2    l=11.296 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XLEG1    leg1      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.218  l=11.296 ad=0.353 as=0.353 pd=3.02 ps=3.02
 * drain switch, carries about 1 uA
-XLSW1    IREF      therm1    leg1      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLSW1    IREF      THERM1    leg1      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 * leg 2, 4.83% of W(100), narrow devices drawn long
-XLEG2    leg2      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.2    l=10.777 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XLEG2    leg2      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.218  l=10.777 ad=0.353 as=0.353 pd=3.02 ps=3.02
 * drain switch, carries about 1 uA
-XLSW2    IREF      therm2    leg2      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLSW2    IREF      THERM2    leg2      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 * leg 3, 5.10% of W(100), narrow devices drawn long
-XLEG3    leg3      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.2    l=10.277 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XLEG3    leg3      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.218  l=10.277 ad=0.353 as=0.353 pd=3.02 ps=3.02
 * drain switch, carries about 1 uA
-XLSW3    IREF      therm3    leg3      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLSW3    IREF      THERM3    leg3      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 * leg 4, 5.39% of W(100), narrow devices drawn long
-XLEG4    leg4      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.2    l=9.801  ad=0.35 as=0.35 pd=2.98 ps=2.98
+XLEG4    leg4      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.218  l=9.801  ad=0.353 as=0.353 pd=3.02 ps=3.02
 * drain switch, carries about 1 uA
-XLSW4    IREF      therm4    leg4      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLSW4    IREF      THERM4    leg4      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 * leg 5, 5.70% of W(100), narrow devices drawn long
-XLEG5    leg5      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.2    l=9.335  ad=0.35 as=0.35 pd=2.98 ps=2.98
+XLEG5    leg5      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.218  l=9.335  ad=0.353 as=0.353 pd=3.02 ps=3.02
 * drain switch, carries about 1 uA
-XLSW5    IREF      therm5    leg5      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLSW5    IREF      THERM5    leg5      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 * leg 6, 6.02% of W(100), narrow devices drawn long
-XLEG6    leg6      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.2    l=8.903  ad=0.35 as=0.35 pd=2.98 ps=2.98
+XLEG6    leg6      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.218  l=8.903  ad=0.353 as=0.353 pd=3.02 ps=3.02
 * drain switch, carries about 1 uA
-XLSW6    IREF      therm6    leg6      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLSW6    IREF      THERM6    leg6      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 * leg 7, 6.37% of W(100), narrow devices drawn long
-XLEG7    leg7      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.2    l=8.490  ad=0.35 as=0.35 pd=2.98 ps=2.98
+XLEG7    leg7      IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=1.218  l=8.490  ad=0.353 as=0.353 pd=3.02 ps=3.02
 * drain switch, carries about 1 uA
-XLSW7    IREF      therm7    leg7      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------
-* Thermometer decode of TRIM
-* ------------------------------------------------------------
-
-* Static CMOS at minimum size. therm<j> is high for code >= j.
-
-* input buffers, minimum size
-XIB2P    trim2_b   TRIM2     VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIB2N    trim2_b   TRIM2     VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIB1P    trim1_b   TRIM1     VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIB1N    trim1_b   TRIM1     VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIB0P    trim0_b   TRIM0     VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIB0N    trim0_b   TRIM0     VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIA2P    bit2      trim2_b   VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIA2N    bit2      trim2_b   VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIA1P    bit1      trim1_b   VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIA1N    bit1      trim1_b   VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIA0P    bit0      trim0_b   VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIA0N    bit0      trim0_b   VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* therm1 = bit2 | bit1 | bit0 (NOR3, inverter)
-XT1P1    t1_p1     bit2      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT1P2    t1_p2     bit1      t1_p1     VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT1P3    therm1_b  bit0      t1_p2     VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT1N2    therm1_b  bit2      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT1N1    therm1_b  bit1      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT1N0    therm1_b  bit0      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT1P    therm1    therm1_b  VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT1N    therm1    therm1_b  VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* therm2 = bit2 | bit1 (NOR2, inverter)
-XT2P2    t2_p1     bit2      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT2P1    therm2_b  bit1      t2_p1     VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT2N2    therm2_b  bit2      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT2N1    therm2_b  bit1      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT2P    therm2    therm2_b  VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT2N    therm2    therm2_b  VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* therm3 = bit2 | bit1 & bit0 (AOI21, inverter)
-XT3P2    t3_p1     bit2      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT3P1    therm3_b  bit1      t3_p1     VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT3P0    therm3_b  bit0      t3_p1     VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT3N2    therm3_b  bit2      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT3N1    therm3_b  bit1      t3_n1     VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT3N0    t3_n1     bit0      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT3P    therm3    therm3_b  VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT3N    therm3    therm3_b  VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* therm4 = bit2
-XIT4P    therm4    trim2_b   VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT4N    therm4    trim2_b   VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* therm5 = bit2 & (bit1 | bit0) (OAI21, inverter)
-XT5P2    therm5_b  bit2      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT5P1    t5_p1     bit1      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT5P0    therm5_b  bit0      t5_p1     VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT5N2    therm5_b  bit2      t5_n1     VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT5N1    t5_n1     bit1      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT5N0    t5_n1     bit0      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT5P    therm5    therm5_b  VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT5N    therm5    therm5_b  VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* therm6 = bit2 & bit1 (NAND2, inverter)
-XT6P2    therm6_b  bit2      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT6P1    therm6_b  bit1      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT6N2    therm6_b  bit2      t6_n1     VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT6N1    t6_n1     bit1      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT6P    therm6    therm6_b  VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT6N    therm6    therm6_b  VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* therm7 = bit2 & bit1 & bit0 (NAND3, inverter)
-XT7P2    therm7_b  bit2      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT7P1    therm7_b  bit1      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT7P0    therm7_b  bit0      VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT7N2    therm7_b  bit2      t7_n2     VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT7N1    t7_n2     bit1      t7_n1     VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT7N0    t7_n1     bit0      VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT7P    therm7    therm7_b  VDD       VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIT7N    therm7    therm7_b  VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLSW7    IREF      THERM7    leg7      VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------
 
+* The cascode sources run at NX during a pulse, about 0.39 V at every corner,
+* because NX is a ratio of two poly resistors off VREFDAC and XBC matches a
+* unit cascode in current density and source level. A cascode bias from a
+* long diode moved that level by 0.1 V over temperature, and with it the
+* charge that each UP edge shares between TOP and the unit nodes.
+
 * 20 uA at TRIM 100, L as the diode
 XBM      PB        IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=3.74   l=1.5    ad=1.085 as=1.085 pd=8.06 ps=8.06
 * PMOS diode, long L for mirror accuracy
 XBP      PB        PB        VDD       VDD  sky130_fd_pr__pfet_01v8  w=4      l=1      ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1 copy of XBP
-XBQ      NC        PB        VDD       VDD  sky130_fd_pr__pfet_01v8  w=4      l=1      ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long diode, holds the unit source drains at 0.3 to 0.4 V
-XBC      NC        NC        VSS       VSS  sky130_fd_pr__nfet_01v8  w=1      l=2.6    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* quarter copy of XBP, 5 uA into the replica
+XBQ      NC        PB        VDD       VDD  sky130_fd_pr__pfet_01v8  w=1      l=1      ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica cascode, 5 uA in 0.44 um as 57 uA in 5 um
+XBC      NC        NC        NX        VSS  sky130_fd_pr__nfet_01v8  w=0.44   l=0.3    ad=0.128 as=0.128 pd=1.46 ps=1.46
+* divider of 16.4 and 5.6 kohm, NX 0.37 V of ratio plus 21 mV of replica current
+XRX      NX        VSS       VSS  sky130_fd_pr__res_high_po_0p35 l=16.6
+XRY      VREFDAC   NX        VSS  sky130_fd_pr__res_high_po_0p35 l=5.0
 
 * ------------------------------------------------------------
 * TEST steering
@@ -168,13 +98,14 @@ XNDG     NCD       test_b    VSS       VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=
 * when its switch closes and returns gate charge to IREF, and that kick must
 * be common to both modes to keep 16 x test gain equal to normal gain.
 
-* While UP is low a small PMOS parks each cascode source at VRST. The
-* cascodes are then cut off, so the node can no longer creep up through them
-* in weak inversion and pull TOP down for tens of ns after a pulse. On the
-* rising UP edge the parked charge also refills the collapsed drain node
-* below the switch, which TOP had to supply before. The PMOS turns off before
-* the UP switch turns on and back on after it opens, so VRST never feeds the
-* source device directly.
+* While UP is low a PMOS parks each cascode source at VRST. The cascodes are
+* then cut off, so the node can no longer creep up through them in weak
+* inversion and pull TOP down for tens of ns after a pulse. On the rising UP
+* edge the parked charge refills the collapsed drain node below the switch,
+* which TOP would otherwise supply, and with the sources running at NX the
+* two charges balance to within a few ps of pulse width at every corner. The
+* PMOS turns off before the UP switch turns on and back on after it opens, so
+* VRST never feeds the source device directly.
 
 * unit 1, always on TOP, its dump cascode held off
 * source device, W x L of 15 um2 for about 0.6% current sigma
@@ -185,8 +116,8 @@ XSW01    drain1    UP        cas1      VSS  sky130_fd_pr__nfet_01v8  w=3      l=
 XCT01    TOP       NC        cas1      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 * dump cascode, copy of the TOP cascode
 XCD01    VDD       VSS       cas1      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-* hold switch, minimum, recharges the cascode source well inside 1 ns
-XHD01    cas1      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hold switch, 1 um, recharges the cascode source within 1 ns at ss_cold
+XHD01    cas1      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 * units 2 to 16 repeat unit 1, sizes and reasons alike, with the cascodes on NCT and NCD
 
 * unit 2
@@ -194,105 +125,105 @@ XSRC02   drain2    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=
 XSW02    drain2    UP        cas2      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT02    TOP       NCT       cas2      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD02    VDD       NCD       cas2      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD02    cas2      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD02    cas2      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 3
 XSRC03   drain3    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW03    drain3    UP        cas3      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT03    TOP       NCT       cas3      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD03    VDD       NCD       cas3      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD03    cas3      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD03    cas3      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 4
 XSRC04   drain4    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW04    drain4    UP        cas4      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT04    TOP       NCT       cas4      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD04    VDD       NCD       cas4      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD04    cas4      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD04    cas4      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 5
 XSRC05   drain5    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW05    drain5    UP        cas5      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT05    TOP       NCT       cas5      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD05    VDD       NCD       cas5      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD05    cas5      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD05    cas5      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 6
 XSRC06   drain6    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW06    drain6    UP        cas6      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT06    TOP       NCT       cas6      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD06    VDD       NCD       cas6      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD06    cas6      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD06    cas6      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 7
 XSRC07   drain7    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW07    drain7    UP        cas7      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT07    TOP       NCT       cas7      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD07    VDD       NCD       cas7      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD07    cas7      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD07    cas7      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 8
 XSRC08   drain8    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW08    drain8    UP        cas8      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT08    TOP       NCT       cas8      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD08    VDD       NCD       cas8      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD08    cas8      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD08    cas8      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 9
 XSRC09   drain9    IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW09    drain9    UP        cas9      VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT09    TOP       NCT       cas9      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD09    VDD       NCD       cas9      VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD09    cas9      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD09    cas9      UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 10
 XSRC10   drain10   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW10    drain10   UP        cas10     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT10    TOP       NCT       cas10     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD10    VDD       NCD       cas10     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD10    cas10     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD10    cas10     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 11
 XSRC11   drain11   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW11    drain11   UP        cas11     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT11    TOP       NCT       cas11     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD11    VDD       NCD       cas11     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD11    cas11     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD11    cas11     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 12
 XSRC12   drain12   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW12    drain12   UP        cas12     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT12    TOP       NCT       cas12     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD12    VDD       NCD       cas12     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD12    cas12     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD12    cas12     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 13
 XSRC13   drain13   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW13    drain13   UP        cas13     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT13    TOP       NCT       cas13     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD13    VDD       NCD       cas13     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD13    cas13     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD13    cas13     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 14
 XSRC14   drain14   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW14    drain14   UP        cas14     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT14    TOP       NCT       cas14     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD14    VDD       NCD       cas14     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD14    cas14     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD14    cas14     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 15
 XSRC15   drain15   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW15    drain15   UP        cas15     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT15    TOP       NCT       cas15     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD15    VDD       NCD       cas15     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD15    cas15     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD15    cas15     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 16
 XSRC16   drain16   IREF      VSS       VSS  sky130_fd_pr__nfet_01v8  w=10     l=1.5    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW16    drain16   UP        cas16     VSS  sky130_fd_pr__nfet_01v8  w=3      l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCT16    TOP       NCT       cas16     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCD16    VDD       NCD       cas16     VSS  sky130_fd_pr__nfet_01v8  w=5      l=0.3    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XHD16    cas16     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHD16    cas16     UP        VRST      VDD  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------
 * TOP reset switch
@@ -318,52 +249,5 @@ XDNC     VSS       NC        VSS       VSS  sky130_fd_pr__nfet_01v8  w=50     l=
 XDNT     VSS       NCT       VSS       VSS  sky130_fd_pr__nfet_01v8  w=50     l=2      ad=14.5 as=14.5 pd=100.58 ps=100.58 m=6
 * 5 pF, local charge for the dump cascode gates
 XDND     VSS       NCD       VSS       VSS  sky130_fd_pr__nfet_01v8  w=50     l=2      ad=14.5 as=14.5 pd=100.58 ps=100.58 m=6
-
-* ------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------
-
-* Estimated routing capacitance, removed once the block is drawn
-
-CWTOP    TOP       VSS       50f
-CWNG     IREF      VSS       20f
-CWNC     NC        VSS       10f
-CWNCT    NCT       VSS       10f
-CWNCD    NCD       VSS       10f
-CWUP     UP        VSS       20f
-CWPB     PB        VSS       3f
-CWRST    rst_b     VSS       5f
-CWD01    drain1    VSS       2f
-CWC01    cas1      VSS       2f
-CWD02    drain2    VSS       2f
-CWC02    cas2      VSS       2f
-CWD03    drain3    VSS       2f
-CWC03    cas3      VSS       2f
-CWD04    drain4    VSS       2f
-CWC04    cas4      VSS       2f
-CWD05    drain5    VSS       2f
-CWC05    cas5      VSS       2f
-CWD06    drain6    VSS       2f
-CWC06    cas6      VSS       2f
-CWD07    drain7    VSS       2f
-CWC07    cas7      VSS       2f
-CWD08    drain8    VSS       2f
-CWC08    cas8      VSS       2f
-CWD09    drain9    VSS       2f
-CWC09    cas9      VSS       2f
-CWD10    drain10   VSS       2f
-CWC10    cas10     VSS       2f
-CWD11    drain11   VSS       2f
-CWC11    cas11     VSS       2f
-CWD12    drain12   VSS       2f
-CWC12    cas12     VSS       2f
-CWD13    drain13   VSS       2f
-CWC13    cas13     VSS       2f
-CWD14    drain14   VSS       2f
-CWC14    cas14     VSS       2f
-CWD15    drain15   VSS       2f
-CWC15    cas15     VSS       2f
-CWD16    drain16   VSS       2f
-CWC16    cas16     VSS       2f
 
 .ends cp_core

@@ -84,6 +84,15 @@ equal transfer_dip     {expr {[dict get [measure::transfer_figures [ideal_record
 fails transfer_count   {measure::transfer_figures [lrange [ideal_records 5.0 7] 0 14] 16} {*15 conversions read, 16 expected*}
 fails transfer_flat    {measure::transfer_figures [ideal_records 1e9 7] 16} {*do not change*}
 
+# end codes: offset 7 at 0 ps and 7 + 200 at 1 ns, whatever the order of the records
+equal transfer_zero_code {dict get [measure::transfer_figures [ideal_records 5.0 7] 16] zero_code} 7
+equal transfer_full_code {dict get [measure::transfer_figures [ideal_records 5.0 7] 16] full_code} 207
+equal transfer_full_reversed {dict get [measure::transfer_figures [lreverse [ideal_records 5.0 7]] 16] full_code} 207
+equal end_first_unsorted {measure::end_value {3 1 2} {30 10 20} first} 10
+equal end_last_unsorted  {measure::end_value {2 3 1} {20 30 10} last} 30
+fails end_bad_end        {measure::end_value {1 2} {10 20} middle} {*neither first nor last*}
+fails end_no_points      {measure::end_value {} {} first} {*0 points*}
+
 # ----------------------------------------------------------------------------
 # Noise sum
 # ----------------------------------------------------------------------------

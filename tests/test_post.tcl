@@ -44,13 +44,16 @@ set result [run_post testmode [file join $cases testmode_2pct.log]]
 equal post_testmode_exit  {lindex $result 0} 0
 near  post_testmode_ratio {figure [lindex $result 1] ratio_error_pct} 2.0 0.01
 
-set result [run_post pump [file join $cases pump_900ua.log]]
+set result [run_post pump [file join $cases pump_5ps.log]]
 equal post_pump_exit  {lindex $result 0} 0
-near  post_pump_icp   {figure [lindex $result 1] icp_ua} 900.0 1e-6
-near  post_pump_test  {figure [lindex $result 1] icp_test_ua} [expr {900.0 / 16 * 0.99}] 1e-6
+near  post_pump_lsb   {figure [lindex $result 1] lsb_mv} 1.6 1e-9
+near  post_pump_tlsb  {figure [lindex $result 1] tlsb_ps} 5.0 1e-6
 near  post_pump_toff  {figure [lindex $result 1] toff_ps} 10.0 1e-6
 near  post_pump_ratio {figure [lindex $result 1] ratio_error_pct} -1.0 1e-6
+near  post_pump_drift {figure [lindex $result 1] drift_lsb} 0.15 1e-6
+near  post_pump_drift_normal {figure [lindex [run_post pump [file join $cases pump_drift_normal.log]] 1] drift_lsb} -0.2 1e-6
 equal post_pump_missing {lindex [run_post pump [file join $cases pump_missing.log]] 0} 1
+equal post_pump_no_msb  {lindex [run_post pump [file join $cases pump_no_msb.log]] 0} 1
 
 set result [run_post pfd [file join $cases pfd_slope1.log]]
 equal post_pfd_exit  {lindex $result 0} 0
@@ -79,3 +82,13 @@ proc run_testmode_bare {} {
 }
 equal testmode_outside_signoff {lindex [run_testmode_bare] 0} 1
 equal testmode_says_why {string match "*SIGNOFF_DIR is not set*" [lindex [run_testmode_bare] 1]} 1
+
+# comparator offset of +3.0 mV on an LSB of 0.5 V x 9.25 fF / 2.88 pF
+set result [run_post comp_offset [file join $cases comp_offset_3mv.log]]
+equal post_offset_exit {lindex $result 0} 0
+near  post_offset_mv   {figure [lindex $result 1] offset_mv} 3.0 0.01
+near  post_offset_lsb  {figure [lindex $result 1] offset_lsb} [expr {3.0 * 2.88 / (0.5 * 9.25)}] 0.001
+
+foreach case {inverted twice garbled no_lsb all_low} {
+    equal post_offset_$case {lindex [run_post comp_offset [file join $cases comp_offset_$case.log]] 0} 1
+}

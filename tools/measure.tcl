@@ -190,7 +190,8 @@ proc measure::column {records field} {
 # ----------------------------------------------------------------------------
 # Transfer figures
 # ----------------------------------------------------------------------------
-# codes against gaps: least step, LSB from the best-fit line, INL and DONE time
+# codes against gaps: least step, LSB from the best-fit line, INL, DONE time
+# and the codes at both ends of the sweep
 proc measure::transfer_figures {records expected} {
     if {[llength $records] != $expected} {
         error "[llength $records] conversions read, $expected expected"
@@ -202,8 +203,24 @@ proc measure::transfer_figures {records expected} {
         error "the codes do not change with the gap"
     }
     return [dict create \
-        min_step [least_step $gaps $codes] \
-        lsb_ps   [expr {1.0 / $slope}] \
-        inl_lsb  [expr {abs([worst_deviation $gaps $codes])}] \
-        done_ns  [largest [column $records done_ns]]]
+        min_step  [least_step $gaps $codes] \
+        lsb_ps    [expr {1.0 / $slope}] \
+        inl_lsb   [expr {abs([worst_deviation $gaps $codes])}] \
+        done_ns   [largest [column $records done_ns]] \
+        zero_code [end_value $gaps $codes first] \
+        full_code [end_value $gaps $codes last]]
+}
+
+# y at the smallest (first) or largest (last) x
+proc measure::end_value {xs ys end} {
+    require_pairs $xs $ys 1
+    set points {}
+    foreach x $xs y $ys {
+        lappend points [list $x $y]
+    }
+    switch -- $end {
+        first   { return [lindex [lsort -real -index 0 $points] 0 1] }
+        last    { return [lindex [lsort -real -index 0 $points] end 1] }
+        default { error "end '$end' is neither first nor last" }
+    }
 }

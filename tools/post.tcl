@@ -96,23 +96,40 @@ proc post_noise {text} {
     print_figures [dict create time_noise_ps [measure::root_sum_square $parts]]
 }
 
-# charge per UP pulse in both modes: fC against ps gives mA
+# TOP drop against UP width in both modes, scaled by the MSB plate step
 proc post_pump {text} {
     if {[regexp -line {readings missing} $text line]} {
         error "the bench reports $line"
     }
     foreach mode {normal test} {
-        set records [measure::records $text pulse_$mode {width_ps charge_fc}]
+        set records [measure::records $text pulse_$mode {width_ps drop_mv}]
         if {[llength $records] < 4} {
             error "[llength $records] $mode pulses read, 4 or more needed"
         }
         lassign [measure::fit_line [measure::column $records width_ps] \
-            [measure::column $records charge_fc]] slope($mode) intercept($mode)
+            [measure::column $records drop_mv]] slope($mode) intercept($mode)
+        set drift [measure::records $text drift_$mode {drift_mv}]
+        if {[llength $drift] != 1} {
+            error "[llength $drift] $mode drift records, 1 expected"
+        }
+        lappend drifts [measure::column $drift drift_mv]
+    }
+    set msb [measure::records $text msb_normal {step_mv}]
+    if {[llength $msb] != 1} {
+        error "[llength $msb] MSB step records, 1 expected"
+    }
+    set lsb_mv [expr {[measure::column $msb step_mv] / 128.0}]
+    if {$lsb_mv <= 0.0} {
+        error "the MSB plate step is $lsb_mv mV a unit, not positive"
+    }
+    if {$slope(normal) <= 0.0} {
+        error "TOP does not fall with the UP width in normal mode"
     }
     print_figures [dict create \
-        icp_ua          [expr {$slope(normal) * 1e3}] \
-        icp_test_ua     [expr {$slope(test) * 1e3}] \
+        lsb_mv          $lsb_mv \
+        tlsb_ps         [expr {$lsb_mv / $slope(normal)}] \
         toff_ps         [expr {$intercept(normal) / $slope(normal)}] \
+        drift_lsb       [expr {[measure::worst_by_magnitude $drifts] / $lsb_mv}] \
         ratio_error_pct [measure::ratio_error_pct $slope(normal) $slope(test) 16]]
 }
 
@@ -127,6 +144,58 @@ proc post_supply {text} {
     }
     print_figures [dict create \
         gain_change_pct [measure::ratio_error_pct $gain(low) $gain(high) 1]]
+}
+
+# TOP - VRST midway between the highest input read low and the lowest read high
+proc post_comp_offset {text} {
+    set basis [measure::records $text lsb_basis {vrefdac_v unit_ff top_pf}]
+    if {[llength $basis] != 1} {
+        error "[llength $basis] LSB records, 1 expected"
+    }
+    set basis [lindex $basis 0]
+    set lsb_mv [expr {[dict get $basis vrefdac_v] * [dict get $basis unit_ff] \
+        / [dict get $basis top_pf]}]
+    if {$lsb_mv <= 0.0} {
+        error "the LSB on TOP is $lsb_mv mV, not positive"
+    }
+
+    set decisions {}
+    foreach record [measure::records $text decision {top_v vrst_v comp}] {
+        set comp [dict get $record comp]
+        if {$comp ne "0" && $comp ne "1"} {
+            error "decision [dict get $record index] reads COMP as '$comp', not 0 or 1"
+        }
+        set difference [expr {([dict get $record top_v] - [dict get $record vrst_v]) * 1e3}]
+        lappend decisions [list $difference $comp]
+    }
+    if {[llength $decisions] < 4} {
+        error "[llength $decisions] decisions read, 4 or more needed"
+    }
+
+    # exactly one change from low to high once the decisions are put in order of input
+    set decisions [lsort -real -index 0 $decisions]
+    set changes 0
+    for {set index 1} {$index < [llength $decisions]} {incr index} {
+        lassign [lindex $decisions $index-1] below below_comp
+        lassign [lindex $decisions $index] above above_comp
+        if {$below_comp != $above_comp} {
+            incr changes
+            set offset_mv [expr {($below + $above) / 2.0}]
+            set rising [expr {$above_comp == 1}]
+        }
+    }
+    if {$changes == 0} {
+        error "every decision reads [lindex $decisions 0 1], so the offset lies outside the ramp"
+    }
+    if {$changes > 1} {
+        error "the decisions change $changes times across the ramp, once expected"
+    }
+    if {!$rising} {
+        error "COMP falls as TOP rises past VRST"
+    }
+    print_figures [dict create \
+        offset_mv  $offset_mv \
+        offset_lsb [expr {$offset_mv / $lsb_mv}]]
 }
 
 # ----------------------------------------------------------------------------

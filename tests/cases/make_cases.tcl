@@ -59,26 +59,54 @@ foreach gap {3200 6400 9600 12800 16000} {
 }
 write_case testmode_2pct.log $testmode
 
-# pump: 900 uA with 10 ps of offset; test mode 1% under 1/16 of it
+# pump: 0.32 mV/ps on TOP with 10 ps of offset, 1.6 mV a unit, so 5 ps an LSB;
+# test mode 1% under 1/16 of the slope, drift larger in test mode
 set pump {}
 set index 0
-foreach width {250 500 800 1100 1400} {
-    lappend pump "pulse_normal [incr index] width_ps $width charge_fc [expr {0.9 * ($width + 10)}]"
+foreach width {250 500 750 1000} {
+    lappend pump "pulse_normal [incr index] width_ps $width drop_mv [expr {0.32 * ($width + 10)}]"
 }
-foreach width {3200 6400 9600 12800 16000} {
-    lappend pump "pulse_test [incr index] width_ps $width charge_fc [expr {0.9 / 16 * 0.99 * $width + 3}]"
-}
-write_case pump_900ua.log $pump
-write_case pump_missing.log [linsert $pump 3 "test mode: 1 readings missing"]
-
-# PFD: UP width is the gap plus 117 ps, slope exactly 1; the -0.5 ns pulse is left out of the fit
-set pfd [list "pulse 0 gap_ps -500 up_ps 112"]
+lappend pump "drift_normal 1 drift_mv -0.08" "msb_normal 1 step_mv 204.8"
 set index 0
-foreach gap {0 250 500 1000 1280} {
-    lappend pfd "pulse [incr index] gap_ps $gap up_ps [expr {$gap + 117}]"
+foreach width {3200 7500 11700 16000} {
+    lappend pump "pulse_test [incr index] width_ps $width drop_mv [expr {0.32 / 16 * 0.99 * $width + 3}]"
 }
-write_case pfd_slope1.log $pfd
+lappend pump "drift_test 1 drift_mv 0.24"
+write_case pump_5ps.log $pump
+write_case pump_drift_normal.log [string map {"drift_mv -0.08" "drift_mv -0.32" "drift_mv 0.24" "drift_mv 0.08"} $pump]
+write_case pump_missing.log [linsert $pump 3 "test mode: 1 readings missing"]
+write_case pump_no_msb.log [lsearch -all -inline -not $pump "msb_*"]
 
 # noise parts of 0.6, 0.8 and 1.2 ps add to 1.562 ps; a second pump line is garbled input
 write_case noise_parts.log [list "icp_ma = 0.9" "pump_ps = 0.6" "reset_ps = 0.8" "comparator_ps = 1.2"]
 write_case noise_twice.log [list "pump_ps = 0.6" "pump_ps = 0.7" "reset_ps = 0.8" "comparator_ps = 1.2"]
+
+# comparator offset: TOP rises 0.2 mV a decision and COMP turns high from +3.1 mV,
+# so the offset is +3.0 mV, 1.8681 LSB of 0.5 V x 9.25 fF / 2.88 pF
+set offset [list "lsb_basis 0 vrefdac_v 0.5 unit_ff 9.25 top_pf 2.88"]
+for {set k 0} {$k < 60} {incr k} {
+    set difference [expr {-4.9 + 0.2 * $k}]
+    set top [format %.6f [expr {1.2003 + $difference / 1e3}]]
+    lappend offset "decision $k top_v $top vrst_v 1.2003 comp [expr {$difference > 3.0}]"
+}
+write_case comp_offset_3mv.log $offset
+
+set inverted {}
+foreach line $offset {
+    if {[regexp {^(decision .* comp )([01])$} $line -> head comp]} {
+        set line "$head[expr {!$comp}]"
+    }
+    lappend inverted $line
+}
+write_case comp_offset_inverted.log $inverted
+
+set twice $offset
+lset twice 11 [string replace [lindex $twice 11] end end 1]
+write_case comp_offset_twice.log $twice
+
+set garbled $offset
+lset garbled 20 "decision 19 top_v 1.202 vrst_v comp 1"
+write_case comp_offset_garbled.log $garbled
+
+write_case comp_offset_no_lsb.log [lrange $offset 1 end]
+write_case comp_offset_all_low.log [lrange $offset 0 30]

@@ -40,6 +40,16 @@ brought this below the 0.4 mV cases.
 3.4 **Power above its share (open).** The comparator with its clock buffer and delay line takes about 113 uW at tt,
 against a share of 100 uW. The clock buffer and the six-stage delay line alone take 49 to 63 uW. No fix is in yet.
 
+3.5 **Input offset over mismatch (open).** Ten fixed-seed samples at tt gave an offset sigma of 9.5 mV (5.9 LSB), so
+mean +-3 sigma spans -17.4 to +18.0 LSB against the +-8 LSB that trim leaves room for. The LVT input pair of 2 x 4/0.15
+um a side carries about 78% of the variance and the latch NMOS the rest. Attempts, all at tt unless named:
+(A) standard-Vt input pair of 4/0.4 and a 4/0.25 latch NMOS, and (B) input pair and tail doubled with a standard-Vt latch:
+both raised the kickback offset to 0.5 mV and lost the +-0.4 mV decisions at ss_cold; (C) as B with 2 x 10 um inputs,
+a larger latch and 4 fF from the latch clock to each input to cancel the kickback: 3 sigma 10.7 LSB, but COMP settled
+only 0.278 ns before the next edge at ss_cold (limit 0.3 ns); (D) C with the 4 fF as MIM and a stronger latch driver:
+0.178 ns at ss_cold. The comparator stays as it was. Closing the row needs about twice C's input area, which in turn
+needs about 0.1 ns taken from the evaluation delay, or a preamplifier or offset trim.
+
 ## 4 DAC
 
 4.1 **Slow settling at ss_cold (0.39 LSB).** The break-before-make driver took 0.46 ns and the VREFDAC switch had little
@@ -79,6 +89,29 @@ the pump's part to -40, -5 and +17 ps at ss_cold, tt and ff_hot and the drift of
 2 mV. The diode was widened by 3% to centre t_LSB, and K is 18. The margin is still thin: the zero-gap code is 1 at
 ss_cold and the 1 ns code 254 at ff_hot, because the remaining offset moves by about 11 LSB between those corners.
 
+6.6 **Pump offset moving with temperature.** The crossed corners clipped the zero-gap code at -40 C and the 1 ns code at
+85 C. The pump bench, which takes the offset from TOP just before UP rises, gave -19, +26 and +65 ps at ss_cold, tt and
+ff_hot and -34 to +70 ps over the crossings. The cascode sources ran at 0.30 V at ss_cold and 0.41 V at ff_hot, set by a
+long diode in strong inversion against a short cascode near its zero-temperature point, and the charge that the
+collapsed unit nodes take from TOP at each UP edge followed that level. NX, the cascode source level during a pulse, now
+comes from a ratio of two poly resistors off VREFDAC through a replica cascode at the unit current density. The offset is
+now +0.5, -2.5 and +0.1 ps at the three corners and -18 to +12 ps over the crossings (schematic, nominal devices).
+Attempts on the way: (1) the replica's source on VREFDAC itself put the cascode sources at 0.49 V at every corner, but the
+cascode gate line rose to 1.4 V and every cascode then conducted from its parked source into TOP whenever TOP was below
+about 1 V, with a drift of 70 LSB at ff_hot and an offset of +65 to +123 ps; (2) parking the cascode sources at the gate
+line instead of VRST gave -18 to +52 ps; (3) the divider of today with the minimum hold switch gave +1.7, -0.7 and
++0.2 ps, but -0.25 LSB of drift at ss_cold, see 6.7.
+
+6.7 **Slow hold switch at ss_cold.** The minimum PMOS that parks each cascode source at VRST took over a nanosecond to
+lift it above cut-off at -40 C, and the cascodes drew 0.4 mV from TOP meanwhile (-0.25 LSB over 35 ns). The hold switches
+are now 1 um wide (drift -0.014 LSB), which moved the offset by -13 ps at every corner. NX was raised by 20 mV to
+bring it back.
+
+6.8 **Centring against the crossed corners.** Raising t_LSB by the planned 3% put it at 6.53 ps at sf, 1.71 V, 85 C
+with cap high, over the 6.5 ps limit, because a low cascode source level leaves the slow NMOS source devices short of
+headroom when hot. The diode is 1.5% wider instead of 3%, which gives 4.08 ps at the fastest crossing and 6.46 ps at the
+slowest in the pump bench.
+
 ## 7 Benches
 
 7.1 **d_cosim cannot be reset.** A second transient after `reset` (alterparam for the supply or the ripple phase) found
@@ -97,3 +130,7 @@ taken for a garbled record and stopped the figures. Record tags now differ from 
 7.5 **First conversion as a reference.** The ripple bench first compared against the first conversion after reset,
 which read 2 codes above the settled ones and gave a shift of -2.2 LSB. The references are now settled quiet
 conversions.
+
+7.6 **Time step in the pump bench.** With the DAC and comparator as TOP's load and a 20 ps step limit, the test-mode run
+stopped with a time step too small at an RSTTOP edge, and at 15 ps it ran. The bench keeps the 10 ps limit of its first
+version.

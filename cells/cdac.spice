@@ -59,7 +59,7 @@ XC3   TOP P3   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8    $ unit 2 x 2 um
 XC2   TOP P2   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4    $ unit 2 x 2 um
 XC1   TOP P1   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2    $ unit 2 x 2 um
 XC0   TOP P0   sky130_fd_pr__cap_mim_m3_1 w=2 l=2        $ unit 2 x 2 um
-XCOFS TOP POFS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=18   $ K = 18 units, zero-gap code near 0 at ss_cold and 1 ns code near 255 at ff_hot
+XCOFS TOP POFS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16   $ K = 16 units, zero-gap code 1 or more at the fast corners, chosen over the crossings
 XCDUM TOP VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2        $ dummy unit, completes the binary sum
 
 * switches and drivers
@@ -67,7 +67,7 @@ XCDUM TOP VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2        $ dummy unit, completes
 XS7   B7  P7   VREFDAC VDD VSS cdac_switch wref=5    mref=8 wgnd=5    mgnd=5 wbn=1    wbp=2    mb=4 mn=3  $ 40 um for 128 units with 50 ohm source
 XS6   B6  P6   VREFDAC VDD VSS cdac_switch wref=5    mref=4 wgnd=5    mgnd=3 wbn=1    wbp=2    mb=2 mn=2  $ half of B7
 XS5   B5  P5   VREFDAC VDD VSS cdac_switch wref=5    mref=2 wgnd=3    mgnd=2 wbn=1    wbp=2    mb=1  $ quarter of B7
-XSOFS OFS POFS VREFDAC VDD VSS cdac_switch wref=7    mref=1 wgnd=1    mgnd=4 wbn=1    wbp=2    mb=1  $ 18 units, nearest bins
+XSOFS OFS POFS VREFDAC VDD VSS cdac_switch wref=7    mref=1 wgnd=1    mgnd=4 wbn=1    wbp=2    mb=1  $ 16 units, nearest bins
 XS4   B4  P4   VREFDAC VDD VSS cdac_switch wref=5    mref=1 wgnd=3    mgnd=1 wbn=0.65 wbp=1.26 mb=1  $ eighth of B7
 XS3   B3  P3   VREFDAC VDD VSS cdac_switch wref=3    mref=1 wgnd=1    mgnd=2 wbn=0.42 wbp=0.84 mb=1  $ nearest bins above scale
 XS2   B2  P2   VREFDAC VDD VSS cdac_switch wref=1.26 mref=1 wgnd=0.84 mgnd=1 wbn=0.42 wbp=0.84 mb=1  $ nearest bins above scale

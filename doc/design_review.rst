@@ -138,3 +138,72 @@ Two more cases came from a second reading of the plan.
        one clock phase. DONE falls half a cycle after ARM rises, and CODE holds
        until the eighth decision of the next conversion.
      - transfer bench (row conversion_time includes the half cycle)
+
+3 Findings on the second plan
+=============================
+
+The plan was revised after the first transistor circuit had been run at the
+crossed corners, and read again by a reviewer who had no part in it. The
+table gives its five cases in the same form. Entries 14 and 15 are covered in
+part by the next revision of the logic, as marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Holding each cascode source at its operating level of about 0.45 V
+       with the cascode gate line near 1.2 V biases every TOP cascode on, so
+       TOP loses up to 0.9 mA between pulses and every code reads 255.
+     - high
+     - The cascode sources are parked at VRST between pulses, where every
+       cascode is cut off, and NX, their level during a pulse, comes from a
+       ratio of poly resistors off VREFDAC through a replica cascode, so the
+       charge shared at each UP edge no longer follows temperature. Parking
+       them at a replica of the cut-off level was not built, because the
+       margin above cut-off that holds the drift to 0.1 LSB puts that level
+       above the lowest TOP voltage, where the cascodes conduct the other way
+       (failure log, pump entries).
+     - pump bench (rows pump_offset and pump_drift at the three corners), the
+       crossings make target
+   * - 14
+     - The routed logic moves each DAC switch 0.5 to 0.7 ns later than the
+       d_cosim bridges do, while the comparator fires from its own delayed
+       CLK edge, so the DAC settles for 0.1 to 0.3 ns instead of 0.8 ns at
+       ss_cold.
+     - high
+     - The bridges are to carry the routed clock latency and output-buffer
+       delay, and the decision is to be taken at the DAC bit drivers.
+     - pending: the flow script and the decision path come with the next
+       revision of the logic
+   * - 15
+     - The plan's conversions cost about 213 CPU minutes before block
+       benches, extraction and faults, over CI's 120 minutes on 2 cores.
+     - high
+     - The mismatch samples of the test ratio run on the pump core with the
+       DAC and comparator as its load, test-mode frames are 70 ns, the
+       benches start sooner after reset, and CODE drives its pins without
+       kit buffers.
+     - CPU sum of each bench from a whole run, in the README
+   * - 16
+     - With the pump's offset within 10 ps but t_LSB where it was, no K keeps
+       both end codes of the sweep off the clips at every crossing.
+     - medium
+     - The pump's offset spread over the crossings fell from 104 to 30 ps,
+       t_LSB is centred 1.5% higher (3% would put the slowest crossing over
+       6.5 ps), and K is chosen from the crossings.
+     - transfer bench (rows zero_code and full_code at the three corners),
+       the crossings make target
+   * - 17
+     - Raising TEST or stepping TRIM needs about 1 us to settle, and benches
+       that start each mode from an operating point cannot show it.
+     - medium
+     - The tester's procedure waits 1 us after each change and discards
+       the conversions meanwhile.
+     - pending: the trim procedure on the transistors, as one transient with
+       its changes and waits, comes with the trim bench

@@ -17,6 +17,12 @@ ss_cold clock-to-output sits in explicit d_buffer delays.
 clock phase (tt). DONE now rises on the falling edge after CODE changes (half a cycle of set-up for a register clocked by
 DONE), which gives 37.1 ns worst over the sweep at tt.
 
+1.4 **Trim lines low at the operating point.** With the TRIM decode moved into the logic, the THERM lines started at
+code 000, because d_cosim holds every output low until its first input event. The IREF line then drifted towards the
+TRIM 100 level over hundreds of nanoseconds, and the early conversions would have read wrong codes. While RST_N is low the
+logic view now drives THERM7..1 from a look-up of the TRIM pins, and the RTL decode takes over when RST_N releases, so a
+wrong decode in the RTL still shows after reset. Every bench holds RST_N low at its operating point.
+
 ## 2 Simulation settings
 
 2.1 **Wrong comparator decisions with a relaxed time step.** Forcing trtol to 7 for the XSPICE parts with a 50 ps step
@@ -66,6 +72,10 @@ reset gate. UP is now driven from the slave's storage node through a larger firs
 5.3 **Power above its share (open).** The PFD takes 58 uW at tt against a share of 50 uW. Most of it is the charge of
 the UP and DN drivers into their two 150 fF loads with 60 ps edges. No fix is in yet.
 
+5.4 **Reset pulse at ss, 1.71 V, 85 C (open).** The crossed-corner run gave a PFD reset pulse of 153.8 ps there, over the
+150 ps of the block's row, because slow devices at low supply and high temperature slow the three-gate reset loop. It
+also adds about 2 codes to the zero-gap code at that corner. No change has been tried yet.
+
 ## 6 Charge pump
 
 6.1 **Gate line left floating.** The unit gate line was a separate node and sat at 0 V. The IREF pin is now the gate line.
@@ -95,7 +105,8 @@ ff_hot and -34 to +70 ps over the crossings. The cascode sources ran at 0.30 V a
 long diode in strong inversion against a short cascode near its zero-temperature point, and the charge that the
 collapsed unit nodes take from TOP at each UP edge followed that level. NX, the cascode source level during a pulse, now
 comes from a ratio of two poly resistors off VREFDAC through a replica cascode at the unit current density. The offset is
-now +0.5, -2.5 and +0.1 ps at the three corners and -18 to +12 ps over the crossings (schematic, nominal devices).
+now +0.6, -1.8 and -0.3 ps at the three corners and -17.6 to +11.2 ps over the crossings (extracted core, nominal
+devices, README runs 4 and 6).
 Attempts on the way: (1) the replica's source on VREFDAC itself put the cascode sources at 0.49 V at every corner, but the
 cascode gate line rose to 1.4 V and every cascode then conducted from its parked source into TOP whenever TOP was below
 about 1 V, with a drift of 70 LSB at ff_hot and an offset of +65 to +123 ps; (2) parking the cascode sources at the gate
@@ -105,12 +116,25 @@ line instead of VRST gave -18 to +52 ps; (3) the divider of today with the minim
 6.7 **Slow hold switch at ss_cold.** The minimum PMOS that parks each cascode source at VRST took over a nanosecond to
 lift it above cut-off at -40 C, and the cascodes drew 0.4 mV from TOP meanwhile (-0.25 LSB over 35 ns). The hold switches
 are now 1 um wide (drift -0.014 LSB), which moved the offset by -13 ps at every corner. NX was raised by 20 mV to
-bring it back.
+bring it back. The drawn core then added about 6 fF to each cascode source and 8 fF to each drain node, which took
+another 30 ps, so the divider was set again on the extracted core. Its last 0.3 mV of settling at ss_cold, the step
+that the parked sources couple into TOP, ends about 2 ns after UP falls, so the pump bench reads TOP 3 ns after UP falls.
 
 6.8 **Centring against the crossed corners.** Raising t_LSB by the planned 3% put it at 6.53 ps at sf, 1.71 V, 85 C
 with cap high, over the 6.5 ps limit, because a low cascode source level leaves the slow NMOS source devices short of
 headroom when hot. The diode is 1.5% wider instead of 3%, which gives 4.08 ps at the fastest crossing and 6.46 ps at the
 slowest in the pump bench.
+
+6.9 **Range at the crossed corners (open).** No offset branch keeps both ends of the 0 to 1 ns sweep off the clips at
+every crossed corner with nominal devices and default trim. With K = 16 on the extracted core (run 6) the zero-gap code
+is 0 at ff, 1.89 V, -40 C with cap low and at tt with cap high, and the 1 ns code reaches 255 at fs, 1.89 V, -40 C with
+cap low, where 1 ns spans 250 codes. The PFD reset pulse (94 to 154 ps) is part of every code, and counted in LSB it moves
+by about +-5 codes with the MIM corner alone, so the zero-gap code spans 0 to 7 codes over the crossings while 1 ns spans
+161 to 250. Attempts: (1) the first circuit with K = 18 clipped the zero-gap code at ff and fs, 1.89 V, -40 C with cap
+low and the 1 ns code at ff, 1.71 V, 85 C with cap low; (2) the mended pump with K = 18 clipped the zero-gap code at ff,
+1.89 V, -40 C and at ff, 1.71 V, 85 C, both with cap low, and at ff_hot, and the 1 ns code at fs, 1.89 V, -40 C with cap
+low; (3) K = 16 as above. A shorter reset pulse, or an offset branch that follows the reset pulse in LSB, would be needed,
+and after trim the spread of t_LSB shrinks to 4.8 to 5.2 ps.
 
 ## 7 Benches
 

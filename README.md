@@ -42,7 +42,8 @@ schematic", because not every block is drawn. The logic runs in d_cosim behind b
 clock-to-output of the kit flip-flop.
 
 The figures come from run 4, `.ci/run` on a clean clone of commit 06bf38c with an empty HOME, which ended SIGNOFF OPEN
-for signoff/bristdc.toml and SIGNOFF PASS for signoff/cp_core.toml. The following table gives each row with its limit
+for signoff/bristdc.toml and SIGNOFF PASS for signoff/cp_core.toml. Run 8, the same on commit bff2fd9, gave the same
+figures and verdicts. The following table gives each row with its limit
 and its figure at each corner, the rows of the specification first. The mismatch rows give the range over their ten
 fixed-seed samples at typical.
 
@@ -222,24 +223,25 @@ The design is organised as follows.
 
 ## 4 Run time
 
-Run 4, the whole of `.ci/run`, took 11,389 CPU seconds (189.8 CPU minutes) and 33.6 minutes of wall time on 8 cores,
-while a crossed-corner run used two more cores beside it. That is within the plan's 200 CPU minutes, so a machine with
-2 cores needs about 95 minutes of CI's 120, but over the 160 CPU minutes aimed at for this revision. The table gives each
-bench's share, as the wall time of its runs added up. Each run is one single-thread ngspice process, and the machine was
-loaded with 10 such processes on 8 cores for most of the run, so these add up to more than the measured CPU time.
+Run 8, the whole of `.ci/run` on a clean clone of commit bff2fd9 with an empty HOME and nothing else on the machine,
+took 10,808 CPU seconds (180.1 CPU minutes) and 26.5 minutes of wall time on 8 cores, and gave the figures of run 4. Run
+4 took 189.8 CPU minutes and 33.6 minutes while a crossed-corner run used two more cores beside it. That is within the
+plan's 200 CPU minutes, so a machine with 2 cores needs about 90 minutes of CI's 120, but over the 160 CPU minutes aimed
+at for this revision. The following table gives each bench's share in run 8, as the wall time of its runs added up. Each
+run is one single-thread ngspice process, and no more runs than cores were under way, so these are close to CPU time.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| ripple | 3 | 3,917 |
-| pump (three corners and ten mismatch samples) | 13 | 3,263 |
-| transfer | 3 | 2,662 |
-| testmode | 3 | 1,363 |
-| comp_offset (ten mismatch samples) | 10 | 559 |
-| supply | 1 | 485 |
-| power | 1 | 317 |
-| pfd, comparator, dac_settle, noise | 10 | 595 |
-| cp_core DRC, LVS, extraction and its pump row | | 229 |
-| faults of both configurations | | 53 |
+| ripple | 3 | 3,013 |
+| pump (three corners and ten mismatch samples) | 13 | 2,412 |
+| transfer | 3 | 2,116 |
+| testmode | 3 | 1,107 |
+| comp_offset (ten mismatch samples) | 10 | 492 |
+| supply | 1 | 367 |
+| power | 1 | 231 |
+| pfd, comparator, dac_settle, noise | 10 | 478 |
+| cp_core DRC, LVS, extraction and its pump row | | 213 |
+| faults of both configurations | | 49 |
 
 The miss against 160 minutes has three causes. The pump bench now loads TOP with the real DAC and comparator and runs on
 the extracted core, so its thirteen runs take about a quarter of the whole. The ripple bench still simulates 69

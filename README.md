@@ -225,7 +225,9 @@ The design is organised as follows.
 
 Run 8, the whole of `.ci/run` on a clean clone of commit bff2fd9 with an empty HOME and nothing else on the machine,
 took 10,808 CPU seconds (180.1 CPU minutes) and 26.5 minutes of wall time on 8 cores, and gave the figures of run 4. Run
-4 took 189.8 CPU minutes and 33.6 minutes while a crossed-corner run used two more cores beside it. That is within the
+4 took 189.8 CPU minutes and 33.6 minutes while a crossed-corner run used two more cores beside it. Run 9, the same on
+commit 51758ea, whose change from bff2fd9 is this file alone, took 10,632 CPU seconds (177.2 CPU minutes) and 26.8
+minutes with the same figures and verdicts. That is within the
 plan's 200 CPU minutes, so a machine with 2 cores needs about 90 minutes of CI's 120, but over the 160 CPU minutes aimed
 at for this revision. The following table gives each bench's share in run 8, as the wall time of its runs added up. Each
 run is one single-thread ngspice process, and no more runs than cores were under way, so these are close to CPU time.

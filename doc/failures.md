@@ -158,3 +158,12 @@ conversions.
 7.6 **Time step in the pump bench.** With the DAC and comparator as TOP's load and a 20 ps step limit, the test-mode run
 stopped with a time step too small at an RSTTOP edge, and at 15 ps it ran. The bench keeps the 10 ps limit of its first
 version.
+
+## 8 Layout
+
+8.1 **Cascode sources coupled to TOP.** In the first drawing of the pump core, TOP's metal2 ran along the channel of
+each TOP cascode, which put 1.7 fF between TOP and every cascode source and about 8 fF of wiring on each source. The
+step of the parked sources after each pulse then reached TOP, and the test ratio on the extracted core moved by about
+-1% against the schematic. Each unit's devices are now ordered so that the cascode sources face each other and TOP sits at
+the outer end, reaching its metal4 strip through one short via stack. That left 0.96 fF to TOP and 6.3 fF in all on each
+source, most of the rest inside the cascode device itself.

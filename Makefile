@@ -8,9 +8,10 @@ BUILD   := build
 
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 
-.PHONY: all rtl test transfer range crossings signoff ci clean
+.PHONY: all rtl cells layout layout-png test logic flow linearity trim
+.PHONY: transfer range crossings plots signoff ci clean
 
-all: rtl layout
+all: rtl cells layout
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
@@ -22,9 +23,19 @@ $(BUILD)/rtl/sar_ctrl.vvp: $(RTL)
 	iverilog -g2012 -Wall -o $@ -s sar_ctrl_cosim $(RTL)
 
 # ----------------------------------------------------------------------------
+# Logic as kit cells for the power bench
+# ----------------------------------------------------------------------------
+# The stock flow places and routes sar_ctrl, and its netlist, clock tree and
+# port buffers included, becomes a SPICE subcircuit of kit cells.
+cells: $(BUILD)/rtl/sar_ctrl_cells.spice
+
+$(BUILD)/rtl/sar_ctrl_cells.spice: rtl/sar_ctrl.sv tools/synth.tcl tools/flow.tcl flow/config.mk flow/sar_ctrl.sdc flow/post_cts.tcl
+	tclsh tools/flow.tcl $(BUILD)/flow
+	tclsh tools/synth.tcl $(BUILD)/rtl $(BUILD)/flow/results/sky130hd/sar_ctrl/base/6_final.v
+
+# ----------------------------------------------------------------------------
 # Layout of the pump core
 # ----------------------------------------------------------------------------
-.PHONY: layout layout-png
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -42,25 +53,43 @@ layout-png: layout
 test: rtl
 	tclsh tests/run_tests.tcl
 
+# self-checking logic bench around the model, and the stock flow alone
+logic: rtl
+	tclsh tools/logic.tcl
+
+flow:
+	tclsh tools/flow.tcl $(BUILD)/flow
+
+# every code of the model, 1,024 gaps, with the parameters that the transfer
+# bench wrote for the corner
+linearity:
+	tclsh tools/linearity.tcl $(CORNER)
+
 # 16-gap sweep: figures, then the gap-to-code table of the run
-transfer: rtl layout
+transfer: rtl cells layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
-	@grep '^conversion' $(BUILD)/signoff/bristdc.sim.transfer/spec/transfer/$(CORNER)/run.log
+	@cat $(BUILD)/signoff/bristdc.sim.transfer/spec/transfer/$(CORNER)/transfer_codes.txt
 
 # codes outside the sweep, for the datasheet window
-range: rtl layout
+range: rtl cells layout
 	$(SIGNOFF) sim $(CONFIG) range --corner $(CORNER)
 	@grep '^range_code' $(BUILD)/signoff/bristdc.sim.range/spec/range/$(CORNER)/run.log
 
+# tester's trim procedure on the transistors at one corner, outside CI
+trim: rtl layout
+	$(SIGNOFF) sim $(CONFIG) trim_transistors --corner $(CORNER) --out $(BUILD)/trim/run_$(CORNER)
+	cp $(BUILD)/trim/run_$(CORNER)/spec/trim_transistors/$(CORNER)/trim.txt $(BUILD)/trim/$(CORNER).txt
+	@cat $(BUILD)/trim/$(CORNER).txt
+
 # transfer and block benches at the crossed corners, outside CI
-crossings: rtl layout
+crossings: rtl cells layout
 	$(SIGNOFF) run corners/crossings.toml
 
-signoff: rtl layout
+signoff: rtl cells layout
 	$(SIGNOFF) run $(CONFIG)
 
 # every configuration in signoff/, whole, after the tests; the open items last
-ci: rtl layout
+ci: rtl cells layout
 	tclsh tests/run_tests.tcl
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

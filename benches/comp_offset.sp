@@ -33,12 +33,11 @@ Ctop  top vss 2.9p
 * ------------------------------------------------------------
 * device under test and loads
 * ------------------------------------------------------------
-Xcmp  top vrst clk cmpen comp clko vdd vss comparator
-Cclko clko vss 10f
-Ccomp comp vss 5f
+Xcmp  top vrst clk cmpen above vdd vss comparator
+Cabove above vss 30f
 
 .tran 10p 656n 0 10p
-.save v(top) v(vrst) v(comp) v(vdd)
+.save v(top) v(vrst) v(xcmp.set) v(vdd)
 
 * ------------------------------------------------------------
 * decisions
@@ -54,16 +53,17 @@ let period = 3.125n
 * tt, from the impedance of TOP with the DAC, pump and comparator on it.
 echo "lsb_basis 0 vrefdac_v 0.5 unit_ff 9.25 top_pf 2.88"
 
-* Inputs are read at the falling CLK edge, before the latch fires, and
-* COMP at the next rising edge, when that decision has settled.
+* Inputs are read at the falling CLK edge, before the latch fires, and the
+* latch's SET output at the next rising edge, when that decision has settled
+* and the latch has not yet been reset.
 let k = 8
 while k lt 208
   let t_in  = 2.5625n + k * period
   let t_out = t_in + period / 2
   meas tran top_v  find v(top)  at=$&t_in
   meas tran vrst_v find v(vrst) at=$&t_in
-  meas tran comp_v find v(comp) at=$&t_out
-  let bit = comp_v gt half
+  meas tran set_v find v(xcmp.set) at=$&t_out
+  let bit = set_v gt half
   echo "decision $&k top_v $&top_v vrst_v $&vrst_v comp $&bit"
   let k = k + 1
 end

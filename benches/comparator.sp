@@ -1,177 +1,163 @@
-comparator: decision timing and polarity around VRST
-* ------------------------------------------------------------
-* comparator.sp    comparator timing, polarity, hold and power
-* ------------------------------------------------------------
+comparator: decisions into the DAC bit latch around VRST
+* ----------------------------------------------------------------------------
+* comparator.sp    comparator decisions through the bit latch
+* ----------------------------------------------------------------------------
+* ABOVE drives the bit latches of the real DAC, and bit 7 is the active trial
+* in every case. Each case lasts eight clock cycles: the previous decision is
+* read just after the next trial line (TRIAL6) rises, bit 7's latch is cleared
+* and its trial set again, TOP settles to VRST plus the case's difference
+* behind 500 ohm, and one evaluation ends the case.
+*
+* TOP is a 2.9 pF capacitor here, not the DAC's top plate. Most of the DAC's
+* capacitance sits behind its switches, so the latch's kickback moves the real
+* TOP about 2 mV further than VRST and shifts the threshold by that much (the
+* transfer bench includes it). This bench resolves the comparator itself at
+* 0.4 mV, and the plate steps of a latched comparator are exercised in every
+* conversion of the transfer bench. The large differences reach the ends of the TOP range (0.76 and
+* 1.45 V), and the last four cases go down to 1 nV, where either decision is
+* right but the plate and the decision line must agree.
 
-* ------------------------------------------------------------
-* supplies
-* ------------------------------------------------------------
-* The kit buffer has its own supply so that the power figures are the
-* comparator alone.
-Vdd   vdd   0 {vdd}
-Vss   vss   0 0
-Vdrv  vdrv  0 {vdd}
+.param period = 3.125n
+.param case   = {8 * period}
+.param first  = 1n
+.param logic  = 0.95n
 
-* ------------------------------------------------------------
-* clock, 320 MHz, first rising edge at 1 ns
-* ------------------------------------------------------------
-Vclk  clksrc 0 pulse(0 {vdd} 0.95n 100p 100p 1.4625n 3.125n)
-Rclk  clksrc clk 50
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+vvdd     vdd     0 {vdd}
+vvss     vss     0 0
+vvrst    vrst_source 0 1.2
+rvrst    vrst_source vrst 50
+vvrefdac vrefdac_source 0 0.5
+rvrefdac vrefdac_source vrefdac 50
 
-* ------------------------------------------------------------
-* inputs
-* ------------------------------------------------------------
-* Each case holds for ten cycles so that TOP settles behind its 1 kohm
-* source (2.9 ns) before the one evaluation at the end of the case. VRST
-* sits at 1.20 V through 50 ohm, and TOP is VRST plus the difference. Small
-* differences occur only with TOP near VRST, and the large ones reach the
-* ends of the TOP range (0.76 and 1.45 V).
-Vcm   cm 0 1.2
-Rrst  cm vrst 50
+* ----------------------------------------------------------------------------
+* Clock, trial lines and enable
+* ----------------------------------------------------------------------------
+* The comparator's clock leaves a kit buffer as from the logic's clock tree,
+* and the trial lines and enable follow each of its rising edges by the
+* routed logic's output delay less the clock leaf's latency (1.51 - 0.56 ns at
+* the slow corner, as in the logic's d_cosim view), also through kit buffers.
+vclk  clk_source 0 pulse(0 {vdd} {first - 50p} 100p 100p {period/2 - 100p} {period})
+rclk  clk_source clk_in 50
+xbclk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
-Vdiff topsrc cm pwl(
-+ 0 0  1.200n 0m
-+ 1.250n 250m  32.450n 250m
-+ 32.500n -0.4m  63.700n -0.4m
-+ 63.750n 0.4m  94.950n 0.4m
-+ 95.000n -2m  126.200n -2m
-+ 126.250n 2m  157.450n 2m
-+ 157.500n -440m  188.700n -440m
-+ 188.750n 0.4m  219.950n 0.4m
-+ 220.000n -0.4m  251.200n -0.4m
-+ 251.250n 2m  282.450n 2m
-+ 282.500n -2m  313.700n -2m
-+ 313.750n 250m  344.950n 250m
-+ 345.000n -0.4m  376.200n -0.4m
-+ 376.250n 0.4m  407.450n 0.4m
-+ 407.500n -2m  438.700n -2m
-+ 438.750n 2m)
-Rtop  topsrc top 1k
-Ctop  top vss 2.9p
-.ic v(top)=0.9
+vtrial7 trial7_in 0 pulse({vdd} 0 {first + period + logic} 100p 100p {period - 100p} {case})
+vtrial6 trial6_in 0 pulse({vdd} 0 {first + 3*period + logic} 100p 100p {5*period - 100p} {case})
+venable cmpen_in  0 pulse(0 {vdd} {first + 7*period + logic} 100p 100p {period - 100p} {case})
+vlow    low 0 0
 
-* ------------------------------------------------------------
-* enable, 0.7 ns after the rising edge of every tenth cycle
-* ------------------------------------------------------------
-Ven   enin 0 pwl(
-+ 0 0  29.800n 0  29.850n {vdd}  32.925n {vdd}
-+ 32.975n 0  61.050n 0  61.100n {vdd}  64.175n {vdd}
-+ 64.225n 0  92.300n 0  92.350n {vdd}  95.425n {vdd}
-+ 95.475n 0  123.550n 0  123.600n {vdd}  126.675n {vdd}
-+ 126.725n 0  154.800n 0  154.850n {vdd}  157.925n {vdd}
-+ 157.975n 0  186.050n 0  186.100n {vdd}  189.175n {vdd}
-+ 189.225n 0  217.300n 0  217.350n {vdd}  220.425n {vdd}
-+ 220.475n 0  248.550n 0  248.600n {vdd}  251.675n {vdd}
-+ 251.725n 0  279.800n 0  279.850n {vdd}  282.925n {vdd}
-+ 282.975n 0  311.050n 0  311.100n {vdd}  314.175n {vdd}
-+ 314.225n 0  342.300n 0  342.350n {vdd}  345.425n {vdd}
-+ 345.475n 0  373.550n 0  373.600n {vdd}  376.675n {vdd}
-+ 376.725n 0  404.800n 0  404.850n {vdd}  407.925n {vdd}
-+ 407.975n 0  436.050n 0  436.100n {vdd}  439.175n {vdd}
-+ 439.225n 0  467.300n 0  467.350n {vdd}  470.425n {vdd}
-+ 470.475n 0)
-Xen   enin vss vss vdrv vdrv cmpen sky130_fd_sc_hd__buf_2
+xb7   trial7_in vss vss vdd vdd trial7 sky130_fd_sc_hd__buf_2
+xb6   trial6_in vss vss vdd vdd trial6 sky130_fd_sc_hd__buf_2
+xb5   low       vss vss vdd vdd trial5 sky130_fd_sc_hd__buf_2
+xb4   low       vss vss vdd vdd trial4 sky130_fd_sc_hd__buf_2
+xb3   low       vss vss vdd vdd trial3 sky130_fd_sc_hd__buf_2
+xb2   low       vss vss vdd vdd trial2 sky130_fd_sc_hd__buf_2
+xb1   low       vss vss vdd vdd trial1 sky130_fd_sc_hd__buf_2
+xb0   low       vss vss vdd vdd trial0 sky130_fd_sc_hd__buf_2
+xbofs low       vss vss vdd vdd ofs    sky130_fd_sc_hd__buf_2
+xben  cmpen_in  vss vss vdd vdd cmpen  sky130_fd_sc_hd__buf_2
 
-* ------------------------------------------------------------
-* device under test and loads
-* ------------------------------------------------------------
-Xcmp  top vrst clk cmpen comp clko vdd vss comparator
-Cclko clko vss 10f
-Ccomp comp vss 5f
+* ----------------------------------------------------------------------------
+* TOP
+* ----------------------------------------------------------------------------
+* Each difference is set one cycle into its case, after the last read.
+.param c1 = {first + 1*case + period + 0.1n}
+.param c2 = {first + 2*case + period + 0.1n}
+.param c3 = {first + 3*case + period + 0.1n}
+.param c4 = {first + 4*case + period + 0.1n}
+.param c5 = {first + 5*case + period + 0.1n}
+.param c6 = {first + 6*case + period + 0.1n}
+.param c7 = {first + 7*case + period + 0.1n}
+.param c8 = {first + 8*case + period + 0.1n}
+.param c9 = {first + 9*case + period + 0.1n}
+.param c10 = {first + 10*case + period + 0.1n}
+.param c11 = {first + 11*case + period + 0.1n}
+.param edge = 50p
 
-.tran 1p 471n 0 10p
-.save v(clk) v(comp) v(xcmp.ck) v(vdd) i(vdd)
+vdiff top_source vrst_source pwl(0 250m
++ {c1} 250m {c1 + edge} -0.4m
++ {c2} -0.4m {c2 + edge} 0.4m
++ {c3} 0.4m {c3 + edge} -2m
++ {c4} -2m {c4 + edge} 2m
++ {c5} 2m {c5 + edge} -440m
++ {c6} -440m {c6 + edge} 0.4m
++ {c7} 0.4m {c7 + edge} -0.4m
++ {c8} -0.4m {c8 + edge} 1n
++ {c9} 1n {c9 + edge} -1n
++ {c10} -1n {c10 + edge} 1u
++ {c11} 1u {c11 + edge} -1u)
+rtop top_source top 500
+ctop top vss 2.9p
 
-* ------------------------------------------------------------
-* measurements
-* ------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* Devices under test and loads
+* ----------------------------------------------------------------------------
+xcmp top vrst clk cmpen above vdd vss comparator
+xdac dactop ofs trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0 above
++    d7 d6 d5 d4 d3 d2 d1 d0 vrefdac vdd vss cdac
+cwabove above vss 10f
+rdactop dactop vrst 1meg
+cld7 d7 vss 12f
+cld6 d6 vss 12f
+cld5 d5 vss 12f
+cld4 d4 vss 12f
+cld3 d3 vss 12f
+cld2 d2 vss 12f
+cld1 d1 vss 12f
+cld0 d0 vss 12f
+
+.tran 2p {first + 12*case + period + 0.5n} 0 20p
+.save v(clk) v(trial6) v(above) v(d7) v(xdac.p7) v(xdac.xl7.rej) v(xcmp.clkb)
++ v(xcmp.ck) v(vdd)
+
+* ----------------------------------------------------------------------------
+* Read-out
+* ----------------------------------------------------------------------------
+* One record a case, read in the first cycle of the next case. Times are
+* printed only for the edges that occurred.
 .control
 run
-let supply = v(vdd)[0]
-let half = supply / 2
-let high = 0.9 * supply
-let low  = 0.1 * supply
+let half = v(vdd)[0] / 2
 let period = 3.125n
-
-* cases: 250, -0.4, 0.4, -2 and 2 mV, then -440 mV and the small ones
-* negated, then the first five again
-compose expect values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
-compose small  values 0 1 1 0 0 0 1 1 0 0 0 1 1 0 0
-
-let errors = 0
-let decide = 0
-let fire = 1
+let case = 8 * period
+let first = 1n
+* magnitudes and signs apart, because compose reads '250m -0.4m' as a difference
+compose magnitudes values 250m 0.4m 0.4m 2m 2m 440m 0.4m 0.4m 1n 1n 1u 1u
+compose positive   values 1    0    1    0  1  0    1    0    1  0  1  0
 let k = 0
-while k lt 15
-  let cycle = 10 * k + 9
-  let nf = cycle + 1
-  let nr = cycle + 2
-  meas tran t_fall when v(clk)=$&half fall=$&nf
-  meas tran t_next when v(clk)=$&half rise=$&nr
-  let t_own = t_next - period
-  meas tran v_end  find v(comp) at=$&t_next
-  meas tran v_held find v(comp) at=$&t_own
-  meas tran t_ck when v(xcmp.ck)=$&half rise=1 td=$&t_fall
-  let f = t_ck - t_fall
-  if f lt fire
-    let fire = f
+while k lt 12
+  let diff_mv = magnitudes[k] * (2 * positive[k] - 1) * 1000
+  let t_edge = first + (k + 1) * case
+  let t_fall = t_edge - period / 2
+  let t_open = t_fall - 0.1n
+  let t_read = t_edge + period - 0.2n
+  let t_late = t_edge + period / 2
+  meas tran t_close when v(xcmp.clkb)=$&half fall=1 td=$&t_fall
+  meas tran t_clock when v(clk)=$&half rise=1 td=$&t_fall
+  meas tran t_next  when v(trial6)=$&half rise=1 td=$&t_fall
+  meas tran t_fire  when v(xcmp.ck)=$&half rise=1 td=$&t_fall
+  meas tran d7_level    find v(d7) at=$&t_read
+  meas tran plate_level find v(xdac.p7) at=$&t_read
+  meas tran above_max max v(above) from=$&t_open to=$&t_late
+  meas tran rej_max   max v(xdac.xl7.rej) from=$&t_open to=$&t_late
+  let t_set = 0
+  let t_drop = 0
+  let t_line = 0
+  if rej_max gt half
+    meas tran t_rej when v(xdac.xl7.rej)=$&half rise=1 td=$&t_open
+    meas tran t_d7 when v(d7)=$&half fall=1 td=$&t_open
+    let t_set = t_rej
+    let t_line = t_d7
   end
-
-  * COMP must still hold the last result when this case is evaluated
-  if k gt 0
-    if expect[k-1] eq 1
-      if v_held lt high
-        let errors = errors + 1
-      end
-    else
-      if v_held gt low
-        let errors = errors + 1
-      end
-    end
+  if above_max gt half
+    meas tran t_above when v(above)=$&half fall=1 td=$&t_close
+    let t_drop = t_above
   end
-
-  * last instant before the next rising edge at which COMP was short of its level
-  let window = (time gt t_fall) * (time lt t_next)
-  if expect[k] eq 1
-    let wrong = v(comp) lt high
-    if v_end lt high
-      let errors = errors + 1
-    end
-  else
-    let wrong = v(comp) gt low
-    if v_end gt low
-      let errors = errors + 1
-    end
-  end
-  let t_settle = vecmax(time * window * wrong)
-  if small[k] eq 1
-    let d = t_settle - t_fall
-    if d gt decide
-      let decide = d
-    end
-  end
+  let supply = v(vdd)[0]
+  echo "decision $&k diff_mv $&diff_mv supply $&supply d7 $&d7_level plate $&plate_level above_max $&above_max t_fall $&t_fall t_fire $&t_fire t_set $&t_set t_close $&t_close t_drop $&t_drop t_next $&t_next t_clock $&t_clock t_line $&t_line"
   let k = k + 1
 end
-
-let fire_ns   = fire * 1e9
-let decide_ns = decide * 1e9
-let margin_ns = 1.5625 - decide_ns
-
-* Power: idle cycles 12 to 17, and the evaluation of cycle 19 whose reset
-* is drawn in cycle 20. One conversion frame enables 8 of its 16 cycles.
-meas tran i_off  avg i(vdd) from=38.5n to=57.25n
-meas tran i_eval avg i(vdd) from=60.375n to=66.625n
-let power_off_uw = -i_off * supply * 1e6
-let power_on_uw  = (-2 * i_eval * supply * 1e6) - power_off_uw
-let power_uw = (power_on_uw + power_off_uw) / 2
-
-echo "fire_ns = $&fire_ns"
-echo "decide_ns = $&decide_ns"
-echo "margin_ns = $&margin_ns"
-echo "errors = $&errors"
-echo "power_on_uw = $&power_on_uw"
-echo "power_off_uw = $&power_off_uw"
-echo "power_uw = $&power_uw"
 .endc
-
 .end

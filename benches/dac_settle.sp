@@ -1,99 +1,106 @@
 dac_settle: cdac settling at the comparator sampling instant
-* ------------------------------------------------------------
-* dac_settle.sp    DAC settling after SAR moves
-* ------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* dac_settle.sp    DAC settling after trial and release edges
+* ----------------------------------------------------------------------------
+* TRIAL7 rises at 2 ns, a 0.8 ns ABOVE pulse releases bit 7 at 14 ns as a
+* decision does, TRIAL6 rises at 27 ns and TRIAL0 at 40 ns. TOP floats on its
+* pump and switch load as in a conversion.
 
-* ------------------------------------------------------------
-* supplies and references
-* ------------------------------------------------------------
-Vdd     vdd     0 {vdd}
-Vss     vss     0 0
-Vrefdac vrefsrc 0 0.5
-Rrefdac vrefsrc vrefdac 50
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+vvdd     vdd     0 {vdd}
+vvss     vss     0 0
+vvrefdac vrefdac_source 0 0.5
+rvrefdac vrefdac_source vrefdac 50
 
-* ------------------------------------------------------------
-* control sources and kit buffers
-* ------------------------------------------------------------
-* B7 rises at 2 ns and falls at 15 ns with B6 rising, B0 rises at 28 ns
-Va7  a7  0 pwl(0 0  2n 0  2.1n {vdd}  15n {vdd}  15.1n 0)
-Va6  a6  0 pwl(0 0 15n 0 15.1n {vdd})
-Va0  a0  0 pwl(0 0 28n 0 28.1n {vdd})
-Vlow alow 0 0
+* ----------------------------------------------------------------------------
+* Trial lines and decision through kit buffers
+* ----------------------------------------------------------------------------
+vtrial7 trial7_in 0 pwl(0 0  2n 0  2.1n {vdd})
+vtrial6 trial6_in 0 pwl(0 0 27n 0 27.1n {vdd})
+vtrial0 trial0_in 0 pwl(0 0 40n 0 40.1n {vdd})
+vabove  above_in  0 pwl(0 0 14n 0 14.1n {vdd} 14.9n {vdd} 15n 0)
+vlow    low 0 0
 
-Xb7   a7   vss vss vdd vdd b7   sky130_fd_sc_hd__buf_2
-Xb6   a6   vss vss vdd vdd b6   sky130_fd_sc_hd__buf_2
-Xb5   alow vss vss vdd vdd b5   sky130_fd_sc_hd__buf_2
-Xb4   alow vss vss vdd vdd b4   sky130_fd_sc_hd__buf_2
-Xb3   alow vss vss vdd vdd b3   sky130_fd_sc_hd__buf_2
-Xb2   alow vss vss vdd vdd b2   sky130_fd_sc_hd__buf_2
-Xb1   alow vss vss vdd vdd b1   sky130_fd_sc_hd__buf_2
-Xb0   a0   vss vss vdd vdd b0   sky130_fd_sc_hd__buf_2
-Xbofs alow vss vss vdd vdd ofs  sky130_fd_sc_hd__buf_2
+xb7    trial7_in vss vss vdd vdd trial7 sky130_fd_sc_hd__buf_2
+xb6    trial6_in vss vss vdd vdd trial6 sky130_fd_sc_hd__buf_2
+xb5    low       vss vss vdd vdd trial5 sky130_fd_sc_hd__buf_2
+xb4    low       vss vss vdd vdd trial4 sky130_fd_sc_hd__buf_2
+xb3    low       vss vss vdd vdd trial3 sky130_fd_sc_hd__buf_2
+xb2    low       vss vss vdd vdd trial2 sky130_fd_sc_hd__buf_2
+xb1    low       vss vss vdd vdd trial1 sky130_fd_sc_hd__buf_2
+xb0    trial0_in vss vss vdd vdd trial0 sky130_fd_sc_hd__buf_2
+xbofs  low       vss vss vdd vdd ofs    sky130_fd_sc_hd__buf_2
+xbabv  above_in  vss vss vdd vdd above  sky130_fd_sc_hd__buf_2
 
-* ------------------------------------------------------------
-* device under test and TOP load
-* ------------------------------------------------------------
-Xdac top ofs b7 b6 b5 b4 b3 b2 b1 b0 vrefdac vdd vss cdac
-Cpump top vss 0.35p
+* ----------------------------------------------------------------------------
+* Device under test and TOP load
+* ----------------------------------------------------------------------------
+xdac top ofs trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0 above
++    d7 d6 d5 d4 d3 d2 d1 d0 vrefdac vdd vss cdac
+cpump top vss 0.35p
 .ic v(top)=1.0
 
-.tran 2p 40n
-.save v(top) v(b7) v(b6) v(b0) v(vdd)
+.tran 2p 52n
+.save v(top) v(trial7) v(trial6) v(trial0) v(xdac.p7) v(vdd)
 
-* ------------------------------------------------------------
-* measurements
-* ------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* Read-out
+* ----------------------------------------------------------------------------
+* TOP is read 1 ns after each edge and again 10 ns later (at the end of the
+* run for the last edge). The MSB edge is its plate's own crossing, so the
+* latch and driver delays count against the settling time.
 .control
 run
 let half = v(vdd)[0] / 2
+let plate_half = 0.25
 
-meas tran t_msb  when v(b7)=$&half rise=1
-meas tran t_b7dn when v(b7)=$&half fall=1
-meas tran t_b6up when v(b6)=$&half rise=1
-meas tran t_lsb  when v(b0)=$&half rise=1
+meas tran t_trial7  when v(trial7)=$&half rise=1
+meas tran t_release when v(xdac.p7)=$&plate_half fall=1
+meas tran t_trial6  when v(trial6)=$&half rise=1
+meas tran t_trial0  when v(trial0)=$&half rise=1
 
-* the two-bit move is timed from the earlier of its two edges
-let t_move = t_b7dn
-if t_b6up < t_b7dn
-  let t_move = t_b6up
+meas tran v_start find v(top) at=1.5n
+meas tran v_lsb_before find v(top) at=39.5n
+meas tran v_end find v(top) at=51.5n
+echo "settle_basis 1 v_start $&v_start v_lsb_before $&v_lsb_before v_end $&v_end"
+
+let t_soon  = t_trial7 + 1n
+let t_final = t_trial7 + 11n
+if t_final gt 51.5n
+  let t_final = 51.5n
 end
+meas tran v_soon  find v(top) at=$&t_soon
+meas tran v_final find v(top) at=$&t_final
+echo "settle_edge t_trial7 time $&t_trial7 v_soon $&v_soon v_final $&v_final"
 
-* B0 step, from just before its edge to the end of the run
-meas tran v_before  find v(top) at=27.5n
-meas tran v_lsb_end find v(top) at=39.5n
-let vlsb = v_lsb_end - v_before
-
-* TOP 1 ns after each edge against 10 ns later
-let ts1 = t_msb + 1n
-let tf1 = t_msb + 11n
-let ts2 = t_move + 1n
-let tf2 = t_move + 11n
-let ts3 = t_lsb + 1n
-meas tran v1s find v(top) at=$&ts1
-meas tran v1f find v(top) at=$&tf1
-meas tran v2s find v(top) at=$&ts2
-meas tran v2f find v(top) at=$&tf2
-meas tran v3s find v(top) at=$&ts3
-
-let e1 = abs(v1s - v1f) / vlsb
-let e2 = abs(v2s - v2f) / vlsb
-let e3 = abs(v3s - v_lsb_end) / vlsb
-let settle = e1
-if e2 > settle
-  let settle = e2
+let t_soon  = t_release + 1n
+let t_final = t_release + 11n
+if t_final gt 51.5n
+  let t_final = 51.5n
 end
-if e3 > settle
-  let settle = e3
-end
-let vlsb_mv = vlsb * 1000
-let msb_step_mv = (v1f - 1.0) * 1000
+meas tran v_soon  find v(top) at=$&t_soon
+meas tran v_final find v(top) at=$&t_final
+echo "settle_edge t_release time $&t_release v_soon $&v_soon v_final $&v_final"
 
-echo "msb_step_mv = $&msb_step_mv"
-echo "msb_err_lsb = $&e1"
-echo "move_err_lsb = $&e2"
-echo "small_err_lsb = $&e3"
-echo "settle_lsb = $&settle"
-echo "vlsb_mv = $&vlsb_mv"
+let t_soon  = t_trial6 + 1n
+let t_final = t_trial6 + 11n
+if t_final gt 51.5n
+  let t_final = 51.5n
+end
+meas tran v_soon  find v(top) at=$&t_soon
+meas tran v_final find v(top) at=$&t_final
+echo "settle_edge t_trial6 time $&t_trial6 v_soon $&v_soon v_final $&v_final"
+
+let t_soon  = t_trial0 + 1n
+let t_final = t_trial0 + 11n
+if t_final gt 51.5n
+  let t_final = 51.5n
+end
+meas tran v_soon  find v(top) at=$&t_soon
+meas tran v_final find v(top) at=$&t_final
+echo "settle_edge t_trial0 time $&t_trial0 v_soon $&v_soon v_final $&v_final"
 .endc
 
 .end

@@ -15,7 +15,8 @@ bristdc input-referred time noise estimate from .noise
 *               pair integrates before the latch regenerates; t_int is
 *               measured by a transient
 * Voltage on TOP turns into time through the slope I_CP / C_TOP, with C_TOP
-* from a small-signal impedance at 10 MHz. tools/post.tcl adds the parts.
+* from a small-signal impedance at 10 MHz. The deck prints the spectra and
+* bias readings, and tools/post.tcl weights, integrates and adds the parts.
 
 
 vvdd   vdd 0 {vdd}
@@ -30,8 +31,9 @@ riref  iref 0 1meg
 vvrst1 vrst1_source 0 dc 1.2 ac 1
 rvrst1 vrst1_source vrst1 50
 xpump1 iref low low low high high high high low low high top1 vrst1 vrefdac vdd 0 cp_core
-xdac1  top1 low low low low low low low low low vrefdac vdd 0 cdac
-xcmp1  top1 vrst1 low low comp1 clko1 vdd 0 comparator
+xdac1  top1 low low low low low low low low low above1
++      dac1_d7 dac1_d6 dac1_d5 dac1_d4 dac1_d3 dac1_d2 dac1_d1 dac1_d0 vrefdac vdd 0 cdac
+xcmp1  top1 vrst1 low low above1 vdd 0 comparator
 vvrefdac vrefdac_source 0 0.5
 rvrefdac vrefdac_source vrefdac 50
 
@@ -58,7 +60,7 @@ vx1    x1_hold 0 {vdd - 0.2}
 vx2    x2_hold 0 {vdd - 0.2}
 rx1    x1_hold xcmp3.x1 0.001
 rx2    x2_hold xcmp3.x2 0.001
-xcmp3  top3 vrst3 low high comp3 clko3 vdd 0 comparator
+xcmp3  top3 vrst3 low high above3 vdd 0 comparator
 hdiff  diff3 0 poly(2) vx1 vx2 0 1 -1
 
 * ----------------------------------------------------------------------------
@@ -67,7 +69,7 @@ hdiff  diff3 0 poly(2) vx1 vx2 0 1 -1
 vvrst4 vrst4 0 1.2
 vtop4  top4 0 1.2004
 vclk4  clk4 0 pulse({vdd} 0 1n 100p 100p 1.4625n 3.125n)
-xcmp4  top4 vrst4 clk4 high comp4 clko4 vdd 0 comparator
+xcmp4  top4 vrst4 clk4 high above4 vdd 0 comparator
 
 * ----------------------------------------------------------------------------
 * Capacitance of TOP: pump idle, plates at VSS, comparator idle
@@ -76,61 +78,62 @@ vvrst5 vrst5 0 1.2
 rbias5 vrst5 top5 1g
 iac5   0 top5 dc 0 ac 1
 xpump5 iref low low low high high high high low low low top5 vrst5 vrefdac vdd 0 cp_core
-xdac5  top5 low low low low low low low low low vrefdac vdd 0 cdac
-xcmp5  top5 vrst5 low low comp5 clko5 vdd 0 comparator
+xdac5  top5 low low low low low low low low low above5
++      dac5_d7 dac5_d6 dac5_d5 dac5_d4 dac5_d3 dac5_d2 dac5_d1 dac5_d0 vrefdac vdd 0 cdac
+xcmp5  top5 vrst5 low low above5 vdd 0 comparator
 
 .control
-* integration time: latch clock up to the first internal node 0.45 V down
+* integration window: latch clock up to the first internal node 0.45 V down
 tran 2p 3n
 let half = 0.5 * v(vdd)[0]
 let knee = v(vdd)[0] - 0.45
+let t_clock = -1
+let t_x1 = -1
+let t_x2 = -1
 meas tran t_clock when v(xcmp4.ck)=$&half rise=1
 meas tran t_x1 when v(xcmp4.x1)=$&knee fall=1
 meas tran t_x2 when v(xcmp4.x2)=$&knee fall=1
-let t_int = t_x1
-if t_x2 lt t_x1
-  let t_int = t_x2
-end
-let t_int = t_int - t_clock
+echo "window 0 clock_s $&t_clock x1_s $&t_x1 x2_s $&t_x2"
 
 * pump current with UP high
 op
-let icp = -i(vtop2)
+let current = i(vtop2)
+echo "pump_bias 0 vtop2_a $&current"
 
-* capacitance of TOP
+* impedance of TOP
 ac lin 1 10meg 10meg
-let ctop = 1 / (2 * pi * 10meg * mag(v(top5)))
+let frequency_hz = real(frequency)
+let magnitude = mag(v(top5))
+echo "top_impedance 0 frequency_hz $&frequency_hz magnitude_ohm $&magnitude"
 
-* pump charge noise in a 1 ns window
+* pump current noise into TOP
 noise v(sense2) vtop2 dec 40 1k 100g
 setplot noise1
-let x = pi * frequency * 1n
-let weight = (1n * sin(x) / x)^2
-let charge_variance = integ(onoise_spectrum^2 * weight)
-let pump_charge = sqrt(charge_variance[length(charge_variance) - 1])
+let count = length(frequency)
+let k = 0
+while k < count
+  let f = real(frequency[k])
+  let d = onoise_spectrum[k]
+  echo "pump_density $&k frequency_hz $&f density $&d"
+  let k = k + 1
+end
 
-* reset noise held on TOP
+* reset noise held on TOP, the simulator's own total over the band
 noise v(top1) vvrst1 dec 40 1k 100g
 setplot noise4
-let top_volts = onoise_total
+let total = onoise_total
+echo "reset_noise 0 total_v $&total"
 
-* comparator input noise, weighted by its integration window
+* comparator input noise
 noise v(diff3) vtop3 dec 40 1k 100g
 setplot noise5
-let x = pi * frequency * tran1.t_int
-let weight = (sin(x) / x)^2
-let input_variance = integ(inoise_spectrum^2 * weight)
-let comparator_volts = sqrt(input_variance[length(input_variance) - 1])
-
-* time noise
-let pump_ps       = noise1.pump_charge / op1.icp * 1e12
-let reset_ps      = noise4.top_volts * ac1.ctop / op1.icp * 1e12
-let comparator_ps = comparator_volts * ac1.ctop / op1.icp * 1e12
-let comparator_mv = comparator_volts * 1e3
-let t_int_ps      = tran1.t_int * 1e12
-let ctop_pf       = ac1.ctop * 1e12
-let icp_ma        = op1.icp * 1e3
-print icp_ma ctop_pf t_int_ps comparator_mv
-print pump_ps reset_ps comparator_ps
+let count = length(frequency)
+let k = 0
+while k < count
+  let f = real(frequency[k])
+  let d = inoise_spectrum[k]
+  echo "comparator_density $&k frequency_hz $&f density $&d"
+  let k = k + 1
+end
 .endc
 .end

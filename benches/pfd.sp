@@ -41,20 +41,13 @@ run
 
 let supply   = v(vdd)[0]
 let half     = supply/2
-let low      = supply/10
-let high     = 0.9*supply
 let first    = 25n
 let period   = 50n
 compose gap values -0.5 0 0.25 0.5 1.0 1.28
 
-* widths, EVT delay and latch checks for each event
-let width     = gap*0
-let evt_each  = gap*0
-let failures  = 0
-let evt_clear  = 1
-let evt_hold  = 1
-let arm_quiet = 1
-let k         = 0
+* Every reading starts at a value that fails its check in tools/post.tcl,
+* because a failed meas keeps the value it had.
+let k = 0
 while k < 6
   let start = first + k*period - 5n
   let later = first + k*period + 0.1n/2
@@ -62,73 +55,52 @@ while k < 6
     let later = later + gap[k]*1n
   end
 
+  * UP width
   let w = -1
   meas tran w trig v(up) val=$&half rise=1 td=$&start targ v(up) val=$&half fall=1 td=$&start
-  if w < 0
-    let failures = failures + 1
-  end
-  let width[k] = w
   let gap_ps = gap[k] * 1000
   let up_ps = w * 1e12
   echo "pulse $&k gap_ps $&gap_ps up_ps $&up_ps"
 
+  * EVT delay from the later edge
   let d = -1
   let from = later - 1n
   meas tran d trig at=$&later targ v(evt) val=$&half rise=1 td=$&from
-  if d < 0
-    let failures = failures + 1
-  end
-  let evt_each[k] = d
+  let delay_ps = d * 1e12
 
+  * EVT held until ARM falls
   let hold_from = later + 1n
   let hold_to = first + k*period + 9.5n
   let h = -1
   meas tran h min v(evt) from=$&hold_from to=$&hold_to
-  if h < high
-    let evt_hold = 0
-  end
 
+  * EVT cleared by ARM
   let check = first + k*period + 48n
   let e = supply
   meas tran e find v(evt) at=$&check
-  if e > low
-    let evt_clear = 0
-  end
 
+  * UP quiet while ARM is low and both inputs are high
   let quiet_from = first + k*period + 25n
   let quiet_to = first + k*period + 48n
   let u = supply
   meas tran u max v(up) from=$&quiet_from to=$&quiet_to
-  if u > half
-    let arm_quiet = 0
-  end
+  echo "event $&k delay_ps $&delay_ps hold_v $&h clear_v $&e quiet_v $&u"
 
   let k = k + 1
 end
 
-* UP edges (10 to 90%) at the 1.0 ns event, power over six 50 ns frames
+* UP edges (10 to 90%) at the 1.0 ns event, supply current over six 50 ns frames
+let low  = supply/10
+let high = 0.9*supply
 let r = -1
 let f = -1
 meas tran r trig v(up) val=$&low rise=1 td=220n targ v(up) val=$&high rise=1 td=220n
 meas tran f trig v(up) val=$&high fall=1 td=220n targ v(up) val=$&low fall=1 td=220n
+let rise_ps = r*1e12
+let fall_ps = f*1e12
+echo "up_edges 0 rise_ps $&rise_ps fall_ps $&fall_ps"
 let i_avg = 0
 meas tran i_avg avg i(vsupply) from=20n to=320n
-
-let t_rst_ps  = width[1]*1e12
-let up_neg_ps = width[0]*1e12
-let evt_ps    = vecmax(evt_each)*1e12
-let up_rise_ps = r*1e12
-let up_fall_ps = f*1e12
-let power_uw  = i_avg*supply*1e6
-echo "t_rst_ps = $&t_rst_ps"
-echo "up_neg_ps = $&up_neg_ps"
-echo "evt_ps = $&evt_ps"
-echo "evt_clear = $&evt_clear"
-echo "evt_hold = $&evt_hold"
-echo "arm_quiet = $&arm_quiet"
-echo "up_rise_ps = $&up_rise_ps"
-echo "up_fall_ps = $&up_fall_ps"
-echo "power_uw = $&power_uw"
-echo "failed_meas = $&failures"
+echo "supply 0 vdd_v $&supply current_a $&i_avg"
 .endc
 .end

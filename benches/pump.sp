@@ -110,23 +110,24 @@ Xupd3p  up      up_c    vdd     vdd  sky130_fd_pr__pfet_01v8  w=10   l=0.15  ad=
 * ------------------------------------------------------------
 
 Xpump iref therm7 therm6 therm5 therm4 therm3 therm2 therm1 test up rsttop top vrst vrefdac vdd 0 cp_core
-Xdac  top plate b7 plate plate plate plate plate plate plate vrefdac vdd 0 cdac
-Xcmp  top vrst clk plate comp clko vdd 0 comparator
+Xdac  top plate b7 plate plate plate plate plate plate plate above
++     d7 d6 d5 d4 d3 d2 d1 d0 vrefdac vdd 0 cdac
+Xcmp  top vrst clk plate above vdd 0 comparator
 
 .save v(top) v(vrst) v(up) v(vdd) v(b7)
 .options klu
 .tran 10p 122n
 
 .control
-* reset switch resistance, TOP held at VRST by RSTTOP at t = 0
+* reset switch, TOP held at VRST by RSTTOP at t = 0, with and without a
+* current pushed into TOP
 op
-let offset0 = v(top) - v(vrst)
-set offset0 = "$&offset0"
+let offset = v(top) - v(vrst)
+echo "reset_point 0 current_a 0 offset_v $&offset"
 alter itest dc = 10u
 op
-let offset1 = v(top) - v(vrst)
-let reset_ohm = (offset1 - $offset0) / 10e-6
-echo "reset_ohm = $&reset_ohm"
+let offset = v(top) - v(vrst)
+echo "reset_point 1 current_a 10e-6 offset_v $&offset"
 alter itest dc = 0
 
 * One record a slot. Widths are taken at the UP pin at half VDD, as in the

@@ -3,12 +3,14 @@ bristdc transfer over 16 gaps from 0 to 1 ns at 20 MS/s
 * transfer.sp    whole-converter sweep of 16 edge gaps
 * ----------------------------------------------------------------------------
 * The gaps k/15 ns run in the order 0 15 1 14 ... 7 8, so every large code
-* follows a small one and memory of the last code shows.
+* follows a small one and memory of the last code shows. The frame is a
+* sixteenth of a clock period longer than 16 periods, so the input edges
+* take every phase against CLK once over the sweep.
 
 .include $ROOT/cells/bristdc.spice
 .include $ROOT/cells/sar_ctrl_cosim.spice
 
-.param period = 50n
+.param period = {50n + 3.125n / 16}
 .param start  = 24.375n
 .param width  = 24.9n
 .param step   = {1n / 15}

@@ -1,15 +1,13 @@
 * ------------------------------------------------------------
-* comparator.spice    gated StrongARM latch with SR output
+* comparator.spice    gated StrongARM latch with decision output
 * ------------------------------------------------------------
-.subckt comparator TOP VRST CLK CMPEN COMP CLKO VDD VSS
+.subckt comparator TOP VRST CLK CMPEN ABOVE VDD VSS
 
 * ------------------------------------------------------------
 * clock buffer
 * ------------------------------------------------------------
-XMB1P  CLKB CLK  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives CLKO stage, delay line and gate
+XMB1P  CLKB CLK  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the delay line, the gate and ABOVE
 XMB1N  CLKB CLK  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-XMB2P  CLKO CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 fF logic clock load
-XMB2N  CLKO CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
 
 * ------------------------------------------------------------
 * evaluation delay
@@ -71,36 +69,41 @@ XMR4   X2   CK    VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XCR    VRST VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4  $ about 3.2 pF, tracks the DAC over MIM corners
 
 * ------------------------------------------------------------
-* SR latch and output
+* decision output
 * ------------------------------------------------------------
-* Inverters isolate the latch outputs from the SR gates, whose input
-* capacitance depends on the held state and would add hysteresis.
-XMJ1P  SET   OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ light, equal load on both latch outputs
-XMJ1N  SET   OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
-XMJ2P  RESET OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same
-XMJ2N  RESET OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
+* Both latch outputs fall together by about 1 V before one of them regenerates
+* back to VDD, so SET and RESET both rise part way on every decision. SETH
+* follows SET only above about 1 V and RESETN drops as soon as RESET passes
+* about 0.6 V, so that dip never raises ABOVE on a decision below VRST. The
+* first inverters are equal, so the latch outputs stay equally loaded.
+XMJ1P  SET    OUTN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ light, equal load on both latch outputs
+XMJ1N  SET    OUTN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
+XMJ2P  RESET  OUTP  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same
+XMJ2N  RESET  OUTP  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
+XMJ3P  SETB   SET   VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ high threshold
+XMJ3N  SETB   SET   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
+XMJ4P  SETH   SETB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ drives one gate input
+XMJ4N  SETH   SETB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
+XMJ5P  RESETN RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ low threshold, same gate area as SETB
+XMJ5N  RESETN RESET VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ same
 
-* NOR pair, set when TOP is above VRST
-XMS1N  QB   SET   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, small internal nodes
-XMS2N  QB   Q     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
-XMS1P  S1   SET   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pull-up, twice the NMOS
-XMS2P  QB   Q     S1  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-XMS3N  Q    RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ mirror of the QB gate
-XMS4N  Q    QB    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
-XMS3P  S2   RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-XMS4P  Q    QB    S2  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-
-* output buffer
-XMO1P  COMP QB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 fF load plus wire
-XMO1N  COMP QB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-XMO2P  QD   Q    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy, equal load on Q
-XMO2N  QD   Q    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
+* ABOVE while SETH, not RESET, and the clock low
+* SET is low whenever the latch is in reset, so the clock only closes the
+* window. It is taken at CLKB, two stages ahead of the latch's own reset, so
+* that ABOVE falls well before the next trial line rises.
+XMA1N  AN   SETH   A1  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ stack of three, three times a single NMOS
+XMA2N  A1   RESETN A2  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ same
+XMA3N  A2   CLKB   VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ same
+XMA1P  AN   SETH   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ parallel pull-ups
+XMA2P  AN   RESETN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same
+XMA3P  AN   CLKB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same
+XMAOP  ABOVE AN    VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ eight bit latches and 100 um of wire
+XMAON  ABOVE AN    VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
 
 * ------------------------------------------------------------
 * wire estimates
 * ------------------------------------------------------------
 CW1  CLKB  VSS 3f
-CW2  CLKO  VSS 3f
 CWD1  D1    VSS 1f
 CWD2  D2    VSS 1f
 CWD3  D3    VSS 1f
@@ -113,10 +116,12 @@ CW9  X1    VSS 2f
 CW10 X2    VSS 2f
 CW11 OUTN  VSS 2f
 CW12 OUTP  VSS 2f
-CW13 Q     VSS 1f
-CW14 QB    VSS 1f
+CW13 RESETN VSS 1f
+CW19 SETB  VSS 1f
+CW20 SETH  VSS 1f
+CW14 AN    VSS 1f
 CW17 SET   VSS 1f
 CW18 RESET VSS 1f
-CW15 COMP  VSS 2f
+CW15 ABOVE VSS 2f
 CW16 TAIL  VSS 2f
 .ends comparator

@@ -207,3 +207,49 @@ part by the next revision of the logic, as marked.
        the conversions meanwhile.
      - pending: the trim procedure on the transistors, as one transient with
        its changes and waits, comes with the trim bench
+
+4 Findings on the decision path
+===============================
+
+A static timing check of the logic on the slow Liberty failed set-up on COMP by
+0.95 ns, so the plan moved each decision into a latch in its DAC bit driver
+and made the logic a sequencer of trial lines. One reviewer who had no part in
+it read that revision with the circuit files. Its three cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - CODE read on the falling edge after the eighth trial and DONE half a
+       cycle later put DONE 40.3 ns after the later edge at ss_cold, before
+       the routed clock tree adds 0.5 to 0.7 ns.
+     - high
+     - The registers that start a conversion load from the first
+       synchroniser stage, so the first trial starts one cycle earlier. The
+       transfer bench walks the input phase over a whole clock period.
+     - transfer bench (row conversion_time, worst phase of 16)
+   * - 19
+     - A decision that settles after the bit latch's window but before the
+       logic samples COMP reaches CODE and not the plate, an error of up to
+       128 LSB near mid-scale.
+     - high
+     - CODE is read from the eight bit latches, and ABOVE needs SET high and
+       RESET low behind thresholds that a common-mode dip cannot pass.
+     - comparator bench (row comparator_errors, decision line against plate
+       down to 1 nV)
+   * - 20
+     - Behind the logic's clock tree the comparator's edge comes 0.5 to 0.7
+       ns after the port CLK, so a window that closes with the port CLK shuts
+       before most decisions arrive.
+     - high
+     - The comparator takes its clock from the logic's clock tree (CLK_CMP),
+       and ABOVE closes with the comparator's own buffered clock, ahead of
+       its latch reset.
+     - comparator bench (rows latch_margin and trial_clearance at the three
+       corners)

@@ -7,23 +7,25 @@ module sar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       evt,
-    input  logic       comp,
+    input  logic [7:0] decision,
     input  logic [2:0] trim,
+    output logic       clk_cmp,
     output logic       arm,
     output logic       rsttop,
     output logic       cmpen,
     output logic       ofs,
-    output logic [7:0] dac,
+    output logic [7:0] trial,
     output logic [7:1] therm,
     output logic [7:0] code,
     output logic       done
 );
 
-    typedef enum logic [1:0] {
-        RESET = 2'd0,
-        ARMED = 2'd1,
-        TRIAL = 2'd2
-    } state_t;
+    // ------------------------------------------------------------------------
+    // Comparator clock
+    // ------------------------------------------------------------------------
+    // The comparator takes its clock from a leaf of this block's clock tree,
+    // so its evaluation window moves with the trial lines.
+    assign clk_cmp = clk;
 
     // ------------------------------------------------------------------------
     // Trim decode
@@ -51,90 +53,83 @@ module sar_ctrl (
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
-    logic [1:0] event_sync;
-    state_t     state;
-    logic [2:0] bit_index;
+    // The comparator's decisions never enter these registers. Each one
+    // releases its plate through the bit latch in the DAC driver, and the
+    // logic only raises one more trial line a cycle. The registers that start
+    // a conversion load from the first synchroniser stage, so they are the
+    // second stage of EVT's synchroniser themselves. Every next state is one
+    // or two gates deep, because the slow corner leaves little of a period
+    // after the clock tree and a flip-flop.
+    logic       event_sync;
+    logic       start;
+    logic       final_trial;
+    logic       reading;
+    logic       rearm;
     logic [1:0] hold_count;
-    logic       result_ready;
-    logic [7:0] trial_bit;
-    logic [7:0] decided;
 
-    assign trial_bit = 8'd1 << bit_index;
-
-    // remove the trial when TOP ended above VRST
-    assign decided = comp ? (dac & ~trial_bit) : dac;
+    assign start = arm && event_sync;
+    assign rearm = rsttop && (hold_count == 2'd2);
 
     always_ff @(posedge clk or negedge ready) begin
         if (!ready) begin
-            event_sync   <= 2'b00;
-            state        <= RESET;
-            bit_index    <= 3'd7;
-            hold_count   <= 2'd0;
-            result_ready <= 1'b0;
-            arm          <= 1'b0;
-            rsttop       <= 1'b1;
-            cmpen        <= 1'b0;
-            ofs          <= 1'b0;
-            dac          <= 8'd0;
-            code         <= 8'd0;
+            event_sync  <= 1'b0;
+            arm         <= 1'b0;
+            rsttop      <= 1'b1;
+            hold_count  <= 2'd0;
+            cmpen       <= 1'b0;
+            ofs         <= 1'b0;
+            trial       <= 8'h00;
+            final_trial <= 1'b0;
+            reading     <= 1'b0;
         end else begin
-            event_sync   <= {event_sync[0], evt};
-            result_ready <= 1'b0;
+            event_sync  <= evt;
 
-            case (state)
-                RESET: begin
-                    hold_count <= hold_count + 2'd1;
-                    if (hold_count == 2'd2) begin
-                        state      <= ARMED;
-                        hold_count <= 2'd0;
-                        arm        <= 1'b1;
-                        rsttop     <= 1'b0;
-                    end
-                end
+            // armed until an edge arrives, reset held three cycles
+            arm         <= (arm || rearm) && !start;
+            rsttop      <= (rsttop || reading) && !rearm;
+            hold_count  <= (rsttop && !rearm) ? hold_count + 2'd1 : 2'd0;
 
-                ARMED: begin
-                    if (event_sync[1]) begin
-                        state     <= TRIAL;
-                        bit_index <= 3'd7;
-                        arm       <= 1'b0;
-                        cmpen     <= 1'b1;
-                        ofs       <= 1'b1;
-                        dac       <= 8'h80;
-                    end
-                end
+            // one more trial line each cycle, bit 0 last
+            trial[7]    <= (trial[7] || start) && !reading;
+            trial[6:0]  <= trial[7:1] & {7{!reading}};
+            ofs         <= (ofs || start) && !reading;
+            cmpen       <= (cmpen || start) && !trial[0];
 
-                TRIAL: begin
-                    if (bit_index == 3'd0) begin
-                        // plates and reset switch move on the same edge
-                        code         <= decided;
-                        result_ready <= 1'b1;
-                        state        <= RESET;
-                        hold_count   <= 2'd0;
-                        rsttop       <= 1'b1;
-                        cmpen        <= 1'b0;
-                        ofs          <= 1'b0;
-                        dac          <= 8'd0;
-                    end else begin
-                        bit_index <= bit_index - 3'd1;
-                        dac       <= decided | (trial_bit >> 1);
-                    end
-                end
-
-                default: state <= RESET;
-            endcase
+            // bit 0 on trial, then the cycle after its decision, at whose end
+            // the plates and the reset switch move together
+            final_trial <= trial[1] && !trial[0];
+            reading     <= final_trial;
         end
     end
 
     // ------------------------------------------------------------------------
-    // DONE
+    // Result
     // ------------------------------------------------------------------------
-    // DONE rises on the falling edge after CODE changes, so a register clocked
-    // by DONE sees CODE settled for half a clock period. A whole cycle put DONE
-    // 39.4 ns after the later edge at one clock phase, with no room left.
+    // CODE copies the bit latches on the falling edge after the last decision,
+    // before the latches clear, and DONE rises one clock period later. Every
+    // register here runs on the falling edge and takes its enable from
+    // another one, because logic between the rising-edge registers and these
+    // does not fit in half a period at the slow corner.
+    logic       load, loaded;
+    logic [1:0] done_count;
+
     always_ff @(negedge clk or negedge ready) begin
-        if (!ready)            done <= 1'b0;
-        else if (result_ready) done <= 1'b1;
-        else if (arm)          done <= 1'b0;
+        if (!ready) begin
+            load       <= 1'b0;
+            loaded     <= 1'b0;
+            code       <= 8'h00;
+            done       <= 1'b0;
+            done_count <= 2'd0;
+        end else begin
+            load   <= final_trial;
+            loaded <= load;
+            if (load)
+                code <= decision;
+
+            // DONE high for three periods, until half a period after ARM
+            done       <= loaded || (done && done_count != 2'd2);
+            done_count <= done ? done_count + 2'd1 : 2'd0;
+        end
     end
 
 endmodule

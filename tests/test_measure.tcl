@@ -99,3 +99,55 @@ fails end_no_points      {measure::end_value {} {} first} {*0 points*}
 near rss_345    {measure::root_sum_square {3 4 12}} 13.0 1e-12
 near rss_sign   {measure::root_sum_square {-3 4}} 5.0 1e-12
 fails rss_empty {measure::root_sum_square {}} {*no values*}
+
+# ----------------------------------------------------------------------------
+# Look-ups
+# ----------------------------------------------------------------------------
+equal value_at_found    {measure::value_at {-500 0 250} {110 120 370} 0} 120
+equal value_at_unsorted {measure::value_at {250 0 -500} {370 120 110} 0} 120
+fails value_at_none     {measure::value_at {-500 10 250} {110 130 370} 0} {*0 points at x = 0*}
+fails value_at_twice    {measure::value_at {0 0 250} {120 121 370} 0} {*2 points at x = 0*}
+
+# ----------------------------------------------------------------------------
+# Spectra
+# ----------------------------------------------------------------------------
+near  integrate_line    {measure::integrate {0 1 2} {0 1 2}} 2.0 1e-12
+near  integrate_uneven  {measure::integrate {0 1 3} {1 1 3}} 5.0 1e-12
+fails integrate_falling {measure::integrate {0 2 1} {1 1 1}} {*falls or repeats at point 2*}
+fails integrate_short   {measure::integrate {1} {1}} {*2 or more needed*}
+
+# a flat density through a window T gives S sqrt(1 / 2T); 1 kHz to 100 GHz, 40 a decade
+set frequencies {}
+for {set k 0} {$k <= 320} {incr k} {
+    lappend frequencies [expr {1e3 * 10 ** ($k / 40.0)}]
+}
+set flat [lrepeat 321 2e-11]
+near  windowed_1ns    {measure::windowed_rms $frequencies $flat 1e-9} [expr {2e-11 * sqrt(0.5e9)}] [expr {0.003 * 2e-11 * sqrt(0.5e9)}]
+near  windowed_2ns    {measure::windowed_rms $frequencies $flat 2e-9} [expr {2e-11 * sqrt(0.25e9)}] [expr {0.003 * 2e-11 * sqrt(0.25e9)}]
+fails windowed_zero   {measure::windowed_rms $frequencies $flat 0} {*not positive*}
+fails windowed_dc     {measure::windowed_rms {0 1e3} {1 1} 1e-9} {*frequency 0 Hz*}
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+equal nearest_middle   {measure::nearest_key {0 4.4 1 4.7 2 4.9 3 5.2} 5.0} 2
+equal nearest_reversed {measure::nearest_key {3 5.2 2 4.9 1 4.7 0 4.4} 5.0} 2
+equal nearest_tie      {measure::nearest_key {5 5.1 4 4.9} 5.0} 4
+equal nearest_tie_back {measure::nearest_key {4 4.9 5 5.1} 5.0} 4
+fails nearest_empty    {measure::nearest_key {} 5.0} {*no values*}
+
+# 88 ps in test mode is 5.5 ps at the default code; code 2 carries 1.12 of its
+# current, so 4.91 ps, and code 3 gives 5.19 ps
+set currents {0 1.25 1 1.18 2 1.12 3 1.06 4 1.0 5 0.95 6 0.9 7 0.85}
+equal trim_code       {lindex [measure::trim_choice 88 16 $currents 4 5.0] 0} 2
+near  trim_predicted  {lindex [measure::trim_choice 88 16 $currents 4 5.0] 1} [expr {5.5 / 1.12}] 1e-9
+set reversed {}
+foreach {code current} [lreverse $currents] {
+    lappend reversed $current $code
+}
+equal trim_reversed   {lindex [measure::trim_choice 88 16 $reversed 4 5.0] 0} 2
+equal trim_no_change  {lindex [measure::trim_choice 80 16 $currents 4 5.0] 0} 4
+equal trim_slow       {lindex [measure::trim_choice 70 16 $currents 4 5.0] 0} 6
+fails trim_no_default {measure::trim_choice 88 16 {0 1.25 1 1.18} 4 5.0} {*default code 4*}
+fails trim_negative   {measure::trim_choice 88 16 {3 -1.06 4 1.0} 4 5.0} {*not positive*}
+fails trim_zero_lsb   {measure::trim_choice 0 16 $currents 4 5.0} {*must both be positive*}

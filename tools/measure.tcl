@@ -151,6 +151,107 @@ proc measure::ratio_error_pct {gain scaled_gain scale} {
 }
 
 # ----------------------------------------------------------------------------
+# Look-ups
+# ----------------------------------------------------------------------------
+# y at the one point whose x equals the given value
+proc measure::value_at {xs ys x} {
+    require_pairs $xs $ys 1
+    require_numbers at [list $x]
+    set found {}
+    foreach point_x $xs y $ys {
+        if {$point_x == $x} {
+            lappend found $y
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] points at x = $x, 1 expected"
+    }
+    return [lindex $found 0]
+}
+
+# ----------------------------------------------------------------------------
+# Spectra
+# ----------------------------------------------------------------------------
+# trapezoidal integral over x, which must rise from point to point
+proc measure::integrate {xs ys} {
+    require_pairs $xs $ys 2
+    set sum 0.0
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set x0 [lindex $xs $index-1]
+        set x1 [lindex $xs $index]
+        if {$x1 <= $x0} {
+            error "x falls or repeats at point $index ($x0 then $x1)"
+        }
+        set sum [expr {$sum + 0.5 * ([lindex $ys $index-1] + [lindex $ys $index]) * ($x1 - $x0)}]
+    }
+    return $sum
+}
+
+# rms of a noise density (per root hertz) averaged over a window of the
+# given length, whose response is sinc^2 with a gain of 1 at DC
+proc measure::windowed_rms {frequencies densities window} {
+    require_numbers window [list $window]
+    if {$window <= 0.0} {
+        error "the window is $window s, not positive"
+    }
+    require_pairs $frequencies $densities 2
+    set powers {}
+    foreach frequency $frequencies density $densities {
+        if {$frequency <= 0.0} {
+            error "frequency $frequency Hz is not positive"
+        }
+        set x [expr {acos(-1) * $frequency * $window}]
+        lappend powers [expr {$density * $density * (sin($x) / $x) ** 2}]
+    }
+    return [expr {sqrt([integrate $frequencies $powers])}]
+}
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+# the key whose value lies nearest the target; the lower key wins a tie, so
+# the order of the dict does not matter
+proc measure::nearest_key {values target} {
+    if {[dict size $values] == 0} {
+        error "no values to choose from"
+    }
+    require_numbers target [list $target]
+    require_numbers value [dict values $values]
+    set best {}
+    foreach key [lsort -integer [dict keys $values]] {
+        set distance [expr {abs([dict get $values $key] - $target)}]
+        if {$best eq {} || $distance < $best_distance} {
+            set best $key
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+# TRIM code whose predicted t_LSB lies nearest the target, from the t_LSB
+# measured in test mode (scale times the normal one) and I_CP at each code;
+# returned as {code predicted}
+proc measure::trim_choice {test_lsb scale currents default target} {
+    require_numbers "test LSB" [list $test_lsb $scale]
+    if {$test_lsb <= 0.0 || $scale <= 0.0} {
+        error "test-mode LSB $test_lsb and scale $scale must both be positive"
+    }
+    if {![dict exists $currents $default]} {
+        error "no current at the default code $default"
+    }
+    require_numbers current [dict values $currents]
+    set predictions [dict create]
+    dict for {code current} $currents {
+        if {$current <= 0.0} {
+            error "the current at code $code is $current, not positive"
+        }
+        dict set predictions $code [expr {double($test_lsb) / $scale * [dict get $currents $default] / $current}]
+    }
+    set code [nearest_key $predictions $target]
+    return [list $code [dict get $predictions $code]]
+}
+
+# ----------------------------------------------------------------------------
 # Bench records
 # ----------------------------------------------------------------------------
 # Lines such as "conversion 3 gap_ps 66.7 code 25 done_ns 35.1" become dicts.

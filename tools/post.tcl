@@ -7,6 +7,7 @@
 # garbled record ends the script with an error, so the run fails.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] post_decision.tcl]
 
 proc read_log {path} {
     if {![file readable $path]} {
@@ -27,6 +28,23 @@ proc print_figures {figures} {
     dict for {name value} $figures {
         puts [format "%-16s = %.6g" $name $value]
     }
+}
+
+# one record of a tag, checked for count
+proc single_record {text tag fields} {
+    set records [measure::records $text $tag $fields]
+    if {[llength $records] != 1} {
+        error "[llength $records] $tag records, 1 expected"
+    }
+    return [lindex $records 0]
+}
+
+proc density_records {text tag} {
+    set records [measure::records $text $tag {frequency_hz density}]
+    if {[llength $records] < 2} {
+        error "[llength $records] $tag records, 2 or more needed"
+    }
+    return [list [measure::column $records frequency_hz] [measure::column $records density]]
 }
 
 # ----------------------------------------------------------------------------
@@ -67,36 +85,141 @@ proc post_testmode {text} {
         ratio_error_pct [measure::ratio_error_pct $gain(normal) $gain(test) 16]]
 }
 
-# UP width against gap, fitted over the gaps from 0 to 1.28 ns
+# UP width against gap, fitted over the gaps from 0 to 1.28 ns, and the
+# event latch checked at every event
 proc post_pfd {text} {
+    set pulses [measure::records $text pulse {gap_ps up_ps}]
+    set events [measure::records $text event {delay_ps hold_v clear_v quiet_v}]
+    if {[llength $events] != [llength $pulses]} {
+        error "[llength $pulses] pulse records against [llength $events] event records"
+    }
+    set supply [single_record $text supply {vdd_v current_a}]
+    set vdd [dict get $supply vdd_v]
+    if {$vdd <= 0.0} {
+        error "the supply reads $vdd V"
+    }
+
     set gaps {}
     set widths {}
-    foreach record [measure::records $text pulse {gap_ps up_ps}] {
-        if {[dict get $record gap_ps] >= 0} {
-            lappend gaps [dict get $record gap_ps]
-            lappend widths [dict get $record up_ps]
+    set negative_widths {}
+    foreach record $pulses {
+        dict with record {
+            if {$up_ps <= 0.0} {
+                error "no UP pulse was measured at a gap of $gap_ps ps"
+            }
+            if {$gap_ps >= 0} {
+                lappend gaps $gap_ps
+                lappend widths $up_ps
+            } else {
+                lappend negative_widths $up_ps
+            }
         }
     }
     if {[llength $gaps] < 4} {
         error "[llength $gaps] pulses at gaps of 0 or more read, 4 or more needed"
     }
-    print_figures [dict create up_slope [lindex [measure::fit_line $gaps $widths] 0]]
-}
-
-# time noise parts printed by the deck, added as powers
-proc post_noise {text} {
-    set parts {}
-    foreach name {pump_ps reset_ps comparator_ps} {
-        set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]
-        if {[llength $values] != 2} {
-            error "[expr {[llength $values] / 2}] values of $name in the log, 1 expected"
-        }
-        lappend parts [lindex $values 1]
+    if {[llength $negative_widths] == 0} {
+        error "no pulse at a negative gap was read"
     }
-    print_figures [dict create time_noise_ps [measure::root_sum_square $parts]]
+
+    # a latch check fails on any event, and a failed meas fails it too
+    set evt_hold 1
+    set evt_clear 1
+    set arm_quiet 1
+    foreach record $events {
+        dict with record {
+            if {$delay_ps <= 0.0} {
+                error "no EVT edge was measured at event $index"
+            }
+            if {$hold_v < 0.9 * $vdd} {
+                set evt_hold 0
+            }
+            if {$clear_v > 0.1 * $vdd} {
+                set evt_clear 0
+            }
+            if {$quiet_v > 0.5 * $vdd} {
+                set arm_quiet 0
+            }
+        }
+    }
+
+    set edges [single_record $text up_edges {rise_ps fall_ps}]
+    dict with edges {
+        if {$rise_ps <= 0.0 || $fall_ps <= 0.0} {
+            error "the UP edges read $rise_ps and $fall_ps ps"
+        }
+    }
+
+    print_figures [dict create \
+        t_rst_ps   [measure::value_at $gaps $widths 0] \
+        up_neg_ps  [measure::largest $negative_widths] \
+        evt_ps     [measure::largest [measure::column $events delay_ps]] \
+        evt_clear  $evt_clear \
+        evt_hold   $evt_hold \
+        arm_quiet  $arm_quiet \
+        up_rise_ps [dict get $edges rise_ps] \
+        up_fall_ps [dict get $edges fall_ps] \
+        power_uw   [expr {[dict get $supply current_a] * $vdd * 1e6}] \
+        up_slope   [lindex [measure::fit_line $gaps $widths] 0]]
 }
 
-# TOP drop against UP width in both modes, scaled by the MSB plate step
+# Each part is turned into time through the slope I_CP / C_TOP on TOP, and
+# the parts add as powers. The pump's charge is averaged over a 1 ns window.
+proc post_noise {text} {
+    set pump_window 1e-9
+
+    set window [single_record $text window {clock_s x1_s x2_s}]
+    dict with window {
+        foreach time [list $clock_s $x1_s $x2_s] {
+            if {$time <= 0.0} {
+                error "a comparator edge time reads $time s, so a measurement failed"
+            }
+        }
+        set t_int [expr {min($x1_s, $x2_s) - $clock_s}]
+    }
+    if {$t_int <= 0.0} {
+        error "the comparator integrates for $t_int s, not a positive time"
+    }
+
+    set icp [expr {-[dict get [single_record $text pump_bias {vtop2_a}] vtop2_a]}]
+    if {$icp <= 0.0} {
+        error "the pump sources [expr {-$icp}] A into TOP instead of sinking it"
+    }
+
+    set impedance [single_record $text top_impedance {frequency_hz magnitude_ohm}]
+    set product [expr {[dict get $impedance frequency_hz] * [dict get $impedance magnitude_ohm]}]
+    if {$product <= 0.0} {
+        error "the impedance of TOP reads [dict get $impedance magnitude_ohm] ohm\
+            at [dict get $impedance frequency_hz] Hz"
+    }
+    set ctop [expr {1.0 / (2.0 * acos(-1) * $product)}]
+
+    lassign [density_records $text pump_density] frequencies densities
+    set pump_charge [expr {$pump_window * [measure::windowed_rms $frequencies $densities $pump_window]}]
+
+    set reset_volts [dict get [single_record $text reset_noise {total_v}] total_v]
+    if {$reset_volts <= 0.0} {
+        error "the reset noise on TOP reads $reset_volts V"
+    }
+
+    lassign [density_records $text comparator_density] frequencies densities
+    set comparator_volts [measure::windowed_rms $frequencies $densities $t_int]
+
+    set parts [dict create \
+        pump_ps       [expr {$pump_charge / $icp * 1e12}] \
+        reset_ps      [expr {$reset_volts * $ctop / $icp * 1e12}] \
+        comparator_ps [expr {$comparator_volts * $ctop / $icp * 1e12}]]
+    print_figures [dict create \
+        icp_ma        [expr {$icp * 1e3}] \
+        ctop_pf       [expr {$ctop * 1e12}] \
+        t_int_ps      [expr {$t_int * 1e12}] \
+        comparator_mv [expr {$comparator_volts * 1e3}]]
+    print_figures $parts
+    print_figures [dict create time_noise_ps [measure::root_sum_square [dict values $parts]]]
+}
+
+# TOP drop against UP width in both modes, scaled by the MSB plate step,
+# and the reset switch
 proc post_pump {text} {
     if {[regexp -line {readings missing} $text line]} {
         error "the bench reports $line"
@@ -125,12 +248,105 @@ proc post_pump {text} {
     if {$slope(normal) <= 0.0} {
         error "TOP does not fall with the UP width in normal mode"
     }
+
+    # reset switch from the TOP offset against the current pushed into it
+    set points [measure::records $text reset_point {current_a offset_v}]
+    if {[llength $points] < 2} {
+        error "[llength $points] reset switch readings, 2 or more needed"
+    }
+    set reset_ohm [lindex [measure::fit_line [measure::column $points current_a] \
+        [measure::column $points offset_v]] 0]
+    if {$reset_ohm <= 0.0} {
+        error "TOP moves against the current pushed into it ($reset_ohm ohm)"
+    }
     print_figures [dict create \
         lsb_mv          $lsb_mv \
         tlsb_ps         [expr {$lsb_mv / $slope(normal)}] \
         toff_ps         [expr {$intercept(normal) / $slope(normal)}] \
         drift_lsb       [expr {[measure::worst_by_magnitude $drifts] / $lsb_mv}] \
-        ratio_error_pct [measure::ratio_error_pct $slope(normal) $slope(test) 16]]
+        ratio_error_pct [measure::ratio_error_pct $slope(normal) $slope(test) 16] \
+        reset_ohm       $reset_ohm]
+}
+
+# I_CP at each TRIM code from the TOP drop against UP width, on a TOP
+# capacitance taken from a known charge at the default code
+# capacitance of TOP from the known calibration charge
+proc top_capacitance {text} {
+    set calibration [single_record $text calibration {charge_c top_before_v top_after_v}]
+    dict with calibration {
+        set rise [expr {$top_after_v - $top_before_v}]
+        if {$top_before_v < 0.0 || $rise <= 0.0} {
+            error "the calibration charge moves TOP by $rise V"
+        }
+        return [expr {$charge_c / $rise}]
+    }
+}
+
+# pump current from the TOP drop against UP width of two or more pulses
+proc pulse_current {records capacitance what} {
+    set widths {}
+    set drops {}
+    foreach record $records {
+        set width  [dict get $record width_s]
+        set before [dict get $record top_before_v]
+        set after  [dict get $record top_after_v]
+        if {$width <= 0.0 || $before < 0.0 || $after < 0.0} {
+            error "a reading of pulse [dict get $record index] $what failed"
+        }
+        lappend widths $width
+        lappend drops [expr {$before - $after}]
+    }
+    if {[llength $widths] < 2} {
+        error "[llength $widths] pulses $what, 2 or more needed"
+    }
+    set slope [lindex [measure::fit_line $widths $drops] 0]
+    if {$slope <= 0.0} {
+        error "TOP does not fall with the UP width $what"
+    }
+    return [expr {$capacitance * $slope}]
+}
+
+proc trim_currents {text} {
+    set charges [measure::records $text charge {code width_s top_before_v top_after_v}]
+    foreach record $charges {
+        if {[dict get $record code] ni {0 1 2 3 4 5 6 7}} {
+            error "a record names TRIM code [dict get $record code], which does not exist"
+        }
+    }
+    set capacitance [top_capacitance $text]
+
+    set currents [dict create]
+    foreach code {0 1 2 3 4 5 6 7} {
+        set records {}
+        foreach record $charges {
+            if {[dict get $record code] == $code} {
+                lappend records $record
+            }
+        }
+        dict set currents $code [pulse_current $records $capacitance "at code $code"]
+    }
+    return $currents
+}
+
+# test-mode current over the normal one at the default code 100
+proc trim_test_ratio {text currents} {
+    set records [measure::records $text test_charge {width_s top_before_v top_after_v}]
+    set test [pulse_current $records [top_capacitance $text] "in test mode"]
+    return [expr {$test / [dict get $currents 4]}]
+}
+
+# the ratios are t_LSB at each code against t_LSB at the default code 100
+proc post_trim_icp {text} {
+    set currents [trim_currents $text]
+    set figures [dict create]
+    dict for {code current} $currents {
+        dict set figures icp_ua_$code [expr {$current * 1e6}]
+    }
+    dict for {code current} $currents {
+        dict set figures lsb_ratio_$code [expr {[dict get $currents 4] / $current}]
+    }
+    dict set figures test_ratio [trim_test_ratio $text $currents]
+    print_figures $figures
 }
 
 proc post_supply {text} {

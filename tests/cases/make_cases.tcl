@@ -72,14 +72,82 @@ foreach width {3200 7500 11700 16000} {
     lappend pump "pulse_test [incr index] width_ps $width drop_mv [expr {0.32 / 16 * 0.99 * $width + 3}]"
 }
 lappend pump "drift_test 1 drift_mv 0.24"
+# reset switch of 110 ohm, with 20 uV of offset at no current
+lappend pump "reset_point 0 current_a 0 offset_v 2e-05" "reset_point 1 current_a 10e-6 offset_v 0.00112"
 write_case pump_5ps.log $pump
+write_case pump_reset_reversed.log [concat [lrange $pump 0 end-2] [lreverse [lrange $pump end-1 end]]]
+write_case pump_reset_inverted.log [lreplace $pump end end "reset_point 1 current_a 10e-6 offset_v -0.00108"]
+write_case pump_no_reset.log [lrange $pump 0 end-2]
 write_case pump_drift_normal.log [string map {"drift_mv -0.08" "drift_mv -0.32" "drift_mv 0.24" "drift_mv 0.08"} $pump]
 write_case pump_missing.log [linsert $pump 3 "test mode: 1 readings missing"]
 write_case pump_no_msb.log [lsearch -all -inline -not $pump "msb_*"]
 
-# noise parts of 0.6, 0.8 and 1.2 ps add to 1.562 ps; a second pump line is garbled input
-write_case noise_parts.log [list "icp_ma = 0.9" "pump_ps = 0.6" "reset_ps = 0.8" "comparator_ps = 1.2"]
-write_case noise_twice.log [list "pump_ps = 0.6" "pump_ps = 0.7" "reset_ps = 0.8" "comparator_ps = 1.2"]
+# noise: I_CP 0.9 mA, C_TOP 3 pF from 5305.16 ohm at 10 MHz, comparator window
+# 40 ps (the earlier of its two nodes). The pump density is flat, which a 1 ns
+# window turns into S sqrt(0.5 ns), and the comparator density falls off above
+# 10 MHz, far below 1 / 40 ps, so it gives S sqrt(pi 10 MHz / 2). The parts
+# come to 0.6, 0.8 and 1.2 ps, which add to 1.562 ps.
+proc noise_case {x1 x2} {
+    set icp 0.9e-3
+    set ctop 3e-12
+    set corner 1e7
+    set pump_density [expr {0.6e-12 * $icp / sqrt(0.5e-9)}]
+    set comparator_density [expr {1.2e-12 * $icp / $ctop / sqrt(acos(-1) * $corner / 2)}]
+    set lines [list \
+        "window 0 clock_s 1e-09 x1_s $x1 x2_s $x2" \
+        "pump_bias 0 vtop2_a -$icp" \
+        [format "top_impedance 0 frequency_hz 1e+07 magnitude_ohm %.6g" \
+            [expr {1.0 / (2 * acos(-1) * 1e7 * $ctop)}]]]
+    for {set k 0} {$k <= 320} {incr k} {
+        set frequency [format %.6g [expr {1e3 * 10 ** ($k / 40.0)}]]
+        lappend lines "pump_density $k frequency_hz $frequency density [format %.6g $pump_density]"
+    }
+    lappend lines [format "reset_noise 0 total_v %.6g" [expr {0.8e-12 * $icp / $ctop}]]
+    for {set k 0} {$k <= 320} {incr k} {
+        set frequency [format %.6g [expr {1e3 * 10 ** ($k / 40.0)}]]
+        set density [expr {$comparator_density / sqrt(1 + ($frequency / $corner) ** 2)}]
+        lappend lines "comparator_density $k frequency_hz $frequency density [format %.6g $density]"
+    }
+    return $lines
+}
+set noise [noise_case 1.05e-09 1.04e-09]
+write_case noise_parts.log $noise
+write_case noise_swapped.log [noise_case 1.04e-09 1.05e-09]
+write_case noise_twice.log [linsert $noise 1 "window 1 clock_s 1e-09 x1_s 1.05e-09 x2_s 1.04e-09"]
+write_case noise_no_reset.log [lsearch -all -inline -not $noise "reset_noise *"]
+write_case noise_sourcing.log [lreplace $noise 1 1 "pump_bias 0 vtop2_a 0.0009"]
+write_case noise_failed_edge.log [lreplace $noise 0 0 "window 0 clock_s -1 x1_s 1.05e-09 x2_s 1.04e-09"]
+set garbled $noise
+lset garbled 100 "pump_density 97 frequency_hz 2.66073e+05 density"
+write_case noise_garbled.log $garbled
+
+# PFD: UP is 120 ps longer than the gap, 110 ps at the negative gap; EVT
+# delays of 350 to 362 ps, UP edges of 60 ps rising and 58 ps falling, and
+# 32.2 uA from 1.8 V, which is 57.96 uW
+proc pfd_case {{spoil {}}} {
+    set lines {}
+    set index 0
+    foreach gap {-500 0 250 500 1000 1280} delay {350 352 362 355 351 353} {
+        set width [expr {$gap < 0 ? 110 : $gap + 120}]
+        lappend lines "pulse $index gap_ps $gap up_ps $width"
+        set hold 1.8
+        set clear 3e-07
+        if {[dict exists $spoil $index]} {
+            lassign [dict get $spoil $index] hold clear
+        }
+        lappend lines "event $index delay_ps $delay hold_v $hold clear_v $clear quiet_v 2e-06"
+        incr index
+    }
+    lappend lines "up_edges 0 rise_ps 60 fall_ps 58" "supply 0 vdd_v 1.8 current_a 3.22e-05"
+    return $lines
+}
+set pfd [pfd_case]
+write_case pfd_slope1.log $pfd
+write_case pfd_reversed.log [lreverse $pfd]
+write_case pfd_latch.log [pfd_case {2 {1.5 3e-07} 4 {1.8 0.3}}]
+write_case pfd_no_zero.log [lreplace $pfd 2 2 "pulse 1 gap_ps 10 up_ps 130"]
+write_case pfd_failed_width.log [lreplace $pfd 4 4 "pulse 2 gap_ps 250 up_ps -1e+12"]
+write_case pfd_garbled.log [lreplace $pfd 3 3 "event 1 delay_ps 352 hold_v 1.8 quiet_v 2e-06"]
 
 # comparator offset: TOP rises 0.2 mV a decision and COMP turns high from +3.1 mV,
 # so the offset is +3.0 mV, 1.8681 LSB of 0.5 V x 9.25 fF / 2.88 pF
@@ -110,3 +178,32 @@ write_case comp_offset_garbled.log $garbled
 
 write_case comp_offset_no_lsb.log [lrange $offset 1 end]
 write_case comp_offset_all_low.log [lrange $offset 0 30]
+
+# trim: I_CP from 1.1 mA at code 000 down to 0.74 mA at 111, on 3 pF of TOP,
+# with 5 mV of offset in every drop; the calibration charge of 210 fC lifts
+# TOP by 70 mV; in test mode the pump gives 1.02 / 16 of code 100's current
+# with 2 mV of offset
+set trim_icp {}
+foreach code {0 1 2 3 4 5 6 7} current {1.1e-3 1.04e-3 0.98e-3 0.92e-3 0.87e-3 0.82e-3 0.78e-3 0.74e-3} {
+    foreach pulse {2 3} width {4.9e-10 9.9e-10} {
+        set after [expr {1.21 - 0.005 - $current / 3e-12 * $width}]
+        lappend trim_icp [format "charge %d code %d width_s %.6g top_before_v 1.21 top_after_v %.6g" \
+            $pulse $code $width $after]
+    }
+    if {$code == 4} {
+        lappend trim_icp "calibration 0 charge_c 2.1e-13 top_before_v 1.21 top_after_v 1.28"
+    }
+}
+foreach pulse {2 3} width {4.9e-10 9.9e-10} {
+    set after [expr {1.21 - 0.002 - 0.87e-3 * 1.02 / 16 / 3e-12 * $width}]
+    lappend trim_icp [format "test_charge %d width_s %.6g top_before_v 1.21 top_after_v %.9g" \
+        $pulse $width $after]
+}
+write_case trim_icp_known.log $trim_icp
+write_case trim_icp_no_test.log [lsearch -all -inline -not $trim_icp "test_charge *"]
+write_case trim_icp_reversed.log [lreverse $trim_icp]
+write_case trim_icp_no_code5.log [lsearch -all -inline -not $trim_icp "* code 5 *"]
+write_case trim_icp_no_calibration.log [lsearch -all -inline -not $trim_icp "calibration *"]
+write_case trim_icp_failed.log [lreplace $trim_icp 2 2 "charge 2 code 1 width_s -1 top_before_v 1.21 top_after_v 1.02"]
+write_case trim_icp_code9.log [linsert $trim_icp 0 "charge 2 code 9 width_s 4.9e-10 top_before_v 1.21 top_after_v 1.02"]
+write_case trim_icp_inverted.log [lreplace $trim_icp 10 10 "calibration 0 charge_c 2.1e-13 top_before_v 1.21 top_after_v 1.14"]

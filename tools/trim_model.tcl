@@ -1,0 +1,141 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# trim_model.tcl    tester's trim procedure on the model at one corner
+# ----------------------------------------------------------------------------
+# The model takes its parameters from the transfer bench's block decks, run
+# here again, and its pump current at every TRIM code and in test mode from
+# benches/trim_icp.sp, all at this corner.
+
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools transfer.tcl]
+source [file join $tools post.tcl]
+
+namespace eval trim_model {
+    variable target_lsb_ps 5.0
+    variable test_scale    16
+    variable default_code  4
+}
+
+# t_LSB in ps from the codes of the model bench's points against their gaps
+proc trim_model::fitted_lsb {text expected} {
+    if {![regexp -line "^points=$expected\$" $text]} {
+        error "the model bench did not finish its $expected points"
+    }
+    set records [measure::records $text point {gap_ps code}]
+    if {[llength $records] != $expected} {
+        error "[llength $records] points read, $expected expected"
+    }
+    set codes [measure::column $records code]
+    foreach code $codes {
+        if {$code <= 0 || $code >= 255} {
+            error "a code of $code is at the end of the range, so the fit would be clipped"
+        }
+    }
+    set slope [lindex [measure::fit_line [measure::column $records gap_ps] $codes] 0]
+    if {$slope <= 0.0} {
+        error "the codes do not rise with the gap"
+    }
+    return [expr {1.0 / $slope}]
+}
+
+# deck with the corner's header and netlist after its title; the blocks come
+# from the netlist, so the deck's own includes of cells/ are dropped
+proc trim_model::deck {source root header netlist} {
+    set text [transfer::read_text [file join $root $source]]
+    set text [regsub -all -line {^\.include\s+\$ROOT/cells/\S+\s*$} $text {}]
+    set lines [split [transfer::expand $text $root] \n]
+    return [join [concat [list [lindex $lines 0] ".include $header" ".include $netlist"] \
+        [lrange $lines 1 end]] \n]\n
+}
+
+proc trim_model::run_model {folder binary params arguments} {
+    set log [file join $folder trim_model_[lindex $arguments 0].log]
+    if {[catch {exec vvp -n $binary +params=$params {*}[lrange $arguments 1 end] > $log 2>@1} message]} {
+        transfer::fail "vvp failed: $message (see $log)"
+    }
+    return [transfer::read_text $log]
+}
+
+proc trim_model::main {} {
+    global env
+    variable target_lsb_ps
+    variable test_scale
+    variable default_code
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists env($name)]} {
+            transfer::fail "$name is not set; run this through signoff"
+        }
+    }
+    set root [pwd]
+    set folder $env(SIGNOFF_DIR)
+    set corner $env(SIGNOFF_CORNER)
+
+    # block decks
+    foreach {name source} {model_pump benches/model_pump.sp model_comp benches/model_comp.sp
+                           trim_icp benches/trim_icp.sp} {
+        if {![file readable $source]} {
+            transfer::fail "no $source; run from the project root"
+        }
+        transfer::write_text [file join $folder $name.sp] \
+            [deck $source $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    }
+    transfer::write_text [file join $folder .spiceinit] "set num_threads=1\n"
+    foreach name {model_pump model_comp trim_icp} {
+        transfer::run_deck $folder $name
+    }
+
+    # parameters, with the measured current at every code and in test mode
+    if {[catch {
+        set comparator [transfer::read_comparator [transfer::checked_log $folder model_comp]]
+        set pump [transfer::read_pump [transfer::checked_log $folder model_pump] \
+            [dict get $comparator c_top]]
+        set values [transfer::parameters $pump $comparator]
+        set text [transfer::checked_log $folder trim_icp]
+        set currents [trim_currents $text]
+        dict for {code current} $currents {
+            dict set values i_cp_trim$code [expr {$current * 1e6}]
+        }
+        dict set values test_ratio [trim_test_ratio $text $currents]
+        set parameter_text [transfer::parameter_text $values $corner]
+    } message]} {
+        transfer::fail $message
+    }
+    set params [file join $folder params_trim_$corner.txt]
+    transfer::write_text $params \
+        "# pump currents at every TRIM code and test_ratio from benches/trim_icp.sp\n$parameter_text"
+
+    # model
+    set binary [file join $folder trim_tb.vvp]
+    if {[catch {exec iverilog -g2012 -Wall -o $binary -s trim_tb \
+            rtl/sar_ctrl.sv model/bristdc_model.sv benches/trim_tb.sv 2>@1} message]} {
+        transfer::fail "iverilog failed: $message"
+    }
+
+    # test mode, code choice, then normal conversions at the chosen code
+    if {[catch {
+        set test_lsb [fitted_lsb [run_model $folder $binary $params {test +mode=test}] 5]
+        lassign [measure::trim_choice $test_lsb $test_scale $currents $default_code $target_lsb_ps] \
+            code predicted
+        set trimmed [fitted_lsb [run_model $folder $binary $params \
+            [list normal +mode=normal +trim=$code]] 5]
+    } message]} {
+        transfer::fail $message
+    }
+
+    set figures [dict create]
+    dict for {key current} $currents {
+        dict set figures icp_ua_$key [expr {$current * 1e6}]
+    }
+    dict set figures test_ratio       [dict get $values test_ratio]
+    dict set figures lsb_test_ps      $test_lsb
+    dict set figures trim_code        $code
+    dict set figures lsb_predicted_ps $predicted
+    dict set figures lsb_trimmed_ps   $trimmed
+    dict for {name value} $figures {
+        puts [format "%-16s = %.6g" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    trim_model::main
+}

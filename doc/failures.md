@@ -56,10 +56,29 @@ only 0.278 ns before the next edge at ss_cold (limit 0.3 ns); (D) C with the 4 f
 0.178 ns at ss_cold. The comparator stays as it was. Closing the row needs about twice C's input area, which in turn
 needs about 0.1 ns taken from the evaluation delay, or a preamplifier or offset trim.
 
+3.6 **Common-mode dip raised ABOVE.** Both latch outputs fall by about 1 V before one regenerates, and with plain
+inverters SET and RESET both reached 0.43 V at tt on a 0.4 mV decision. An AND of SET and RESETN could then pulse ABOVE
+on a decision below VRST. SET now passes a high-threshold inverter (about 1 V) and RESET a low-threshold one (about
+0.6 V) before the gate, behind equal first inverters.
+
+3.7 **Skewed first inverters gave offset.** Skewing the inverters on OUTN and OUTP themselves (equal gate area, unequal
+PMOS and NMOS) decided +0.4 and +2 mV below VRST at tt. The skew moved to the second stage.
+
+3.8 **Kickback through the DAC switches.** With the real DAC on TOP the tail's kickback moved TOP 4.1 mV and VRST 1.7 mV
+at tt, because most of TOP's capacitance sits behind the DAC switches and the VREFDAC source while VRST's 3.2 pF MIM is
+direct. The comparator then decided +2 mV below VRST. The comparator bench keeps a 2.9 pF capacitor on TOP to resolve
+the comparator itself, and the shift reaches the codes as part of the converter's offset, which the transfer bench and
+the model's v_os include. Putting VRST's MIM behind a matching resistance was not tried.
+
 ## 4 DAC
 
 4.1 **Slow settling at ss_cold (0.39 LSB).** The break-before-make driver took 0.46 ns and the VREFDAC switch had little
 overdrive with its source at 0.5 V. That switch is now LVT and the B7 and B6 drivers are larger (0.08 LSB).
+
+4.2 **Bit latch in the plate path (1.68 LSB).** The first bit latch formed the plate control as a NOR of TRIALN and REJ,
+two minimum stages with a series PMOS in front of the switch driver, and the MSB error 1 ns after its trial edge was
+1.68 LSB at ss_cold. The control is now a NAND of TRIAL and REJB with a strong inverter, whose output pair replaces the
+switch driver's input inverter, so the plate path has the stage count of a bare driver (0.045 LSB at ss_cold).
 
 ## 5 PFD
 

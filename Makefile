@@ -100,5 +100,13 @@ ci: rtl cells layout
 	cat signoff/pending; \
 	exit $$status
 
+# datasheet plots from a whole sign-off run, the model's sweep and the trim
+# runs; the plotting Python needs matplotlib, which CI does not install
+PLOT_PYTHON ?= python3
+RUN         ?= $(BUILD)/signoff/bristdc
+
+plots:
+	$(PLOT_PYTHON) tools/plots.py $(RUN) $(BUILD)/model $(BUILD)/trim doc
+
 clean:
 	rm -rf $(BUILD)

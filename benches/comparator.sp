@@ -3,22 +3,24 @@ comparator: decisions into the DAC bit latch around VRST
 * comparator.sp    comparator decisions through the bit latch
 * ----------------------------------------------------------------------------
 * ABOVE drives the bit latches of the real DAC, and bit 7 is the active trial
-* in every case. Each case lasts eight clock cycles: the previous decision is
+* in every case. Each case lasts five clock cycles: the previous decision is
 * read just after the next trial line (TRIAL6) rises, bit 7's latch is cleared
 * and its trial set again, TOP settles to VRST plus the case's difference
-* behind 500 ohm, and one evaluation ends the case.
+* behind 250 ohm (15 time constants), and one evaluation ends the case.
+*
+* The large differences reach the ends of the TOP range (0.76 and 1.45 V),
+* and the last four cases go down to 1 nV, where either decision is right but
+* the plate and the decision line must agree.
 *
 * TOP is a 2.9 pF capacitor here, not the DAC's top plate. Most of the DAC's
 * capacitance sits behind its switches, so the latch's kickback moves the real
 * TOP about 2 mV further than VRST and shifts the threshold by that much (the
 * transfer bench includes it). This bench resolves the comparator itself at
 * 0.4 mV, and the plate steps of a latched comparator are exercised in every
-* conversion of the transfer bench. The large differences reach the ends of the TOP range (0.76 and
-* 1.45 V), and the last four cases go down to 1 nV, where either decision is
-* right but the plate and the decision line must agree.
+* conversion of the transfer bench.
 
 .param period = 3.125n
-.param case   = {8 * period}
+.param case   = {5 * period}
 .param first  = 1n
 .param logic  = 0.95n
 
@@ -44,8 +46,8 @@ rclk  clk_source clk_in 50
 xbclk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
 vtrial7 trial7_in 0 pulse({vdd} 0 {first + period + logic} 100p 100p {period - 100p} {case})
-vtrial6 trial6_in 0 pulse({vdd} 0 {first + 3*period + logic} 100p 100p {5*period - 100p} {case})
-venable cmpen_in  0 pulse(0 {vdd} {first + 7*period + logic} 100p 100p {period - 100p} {case})
+vtrial6 trial6_in 0 pulse({vdd} 0 {first + 3*period + logic} 100p 100p {2*period - 100p} {case})
+venable cmpen_in  0 pulse(0 {vdd} {first + 4*period + logic} 100p 100p {period - 100p} {case})
 vlow    low 0 0
 
 xb7   trial7_in vss vss vdd vdd trial7 sky130_fd_sc_hd__buf_2
@@ -88,7 +90,7 @@ vdiff top_source vrst_source pwl(0 250m
 + {c9} 1n {c9 + edge} -1n
 + {c10} -1n {c10 + edge} 1u
 + {c11} 1u {c11 + edge} -1u)
-rtop top_source top 500
+rtop top_source top 250
 ctop top vss 2.9p
 
 * ----------------------------------------------------------------------------
@@ -121,7 +123,7 @@ cld0 d0 vss 12f
 run
 let half = v(vdd)[0] / 2
 let period = 3.125n
-let case = 8 * period
+let case = 5 * period
 let first = 1n
 * magnitudes and signs apart, because compose reads '250m -0.4m' as a difference
 compose magnitudes values 250m 0.4m 0.4m 2m 2m 440m 0.4m 0.4m 1n 1n 1u 1u

@@ -53,6 +53,10 @@ Vlow    low        0      0
 Vtest   test_src   0      {test * vdd}
 Rtest   test_src   test   1k
 
+* MSB trial after the calibration, in the default code's longer run only
+Vmsb    msb_src    0      pwl(0 0 55n 0 55.1n {vdd})
+Rmsb    msb_src    msb_a  50
+
 * ------------------------------------------------------------
 * RSTTOP and UP
 * ------------------------------------------------------------
@@ -79,6 +83,7 @@ Rup_in  up_src  up_a    50
 Xrstbuf rst_a 0 0 vdd vdd rsttop sky130_fd_sc_hd__buf_2
 Xupbuf  up_a  0 0 vdd vdd up_b   sky130_fd_sc_hd__buf_2
 Xlowbuf low   0 0 vdd vdd plate  sky130_fd_sc_hd__buf_2
+Xmsbbuf msb_a 0 0 vdd vdd trial7 sky130_fd_sc_hd__buf_2
 Xclkbuf low   0 0 vdd vdd clk    sky130_fd_sc_hd__buf_2
 
 * UP driver, the last two stages of the PFD output chain
@@ -92,7 +97,7 @@ Xupd3p  up      up_c    vdd     vdd  sky130_fd_pr__pfet_01v8  w=10   l=0.15  ad=
 * ------------------------------------------------------------
 
 Xpump iref therm7 therm6 therm5 therm4 therm3 therm2 therm1 test up rsttop top vrst vrefdac vdd 0 cp_core
-Xdac  top plate plate plate plate plate plate plate plate plate above
+Xdac  top plate trial7 plate plate plate plate plate plate plate above
 +     d7 d6 d5 d4 d3 d2 d1 d0 vrefdac vdd 0 cdac
 Xcmp  top vrst clk plate above vdd 0 comparator
 
@@ -111,7 +116,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam trim = $code
   reset
   if $code = 4
-    tran 50p 55n
+    tran 50p 58n
   else
     tran 50p 41n
   end
@@ -143,6 +148,11 @@ foreach code 0 1 2 3 4 5 6 7
     meas tran top_before find v(top) at=50.8n
     meas tran top_after find v(top) at=54.4n
     echo "calibration 0 charge_c 2.1e-13 top_before_v $&top_before top_after_v $&top_after"
+    let top_before = -1
+    let top_after = -1
+    meas tran top_before find v(top) at=54.9n
+    meas tran top_after find v(top) at=57.9n
+    echo "msb_step 0 top_before_v $&top_before top_after_v $&top_after"
   end
 end
 

@@ -51,11 +51,13 @@ covers it. A cover marked pending is listed in signoff/pending.
      - At ff_hot with t_LSB of 4.15 ps, a zero-gap code of 12 and I_CP 2% high,
        the 1 ns code reaches 258 and clips at 255.
      - medium
-     - K is chosen so that the zero-gap code stays at 0 or above at ss_cold and
-       the 1 ns code at 255 or below at ff_hot. The plan's zero-gap code of 3 to
-       8 at ff_hot is not reached, because the zero-gap offset does not follow
-       t_LSB over corners closely enough (see the failure log).
-     - transfer bench at ss_cold and ff_hot (rows lsb, inl, function)
+     - K is chosen so that the zero-gap code stays at 1 or above and the 1 ns
+       code at 254 or below at the three corners (K = 14 with the decision
+       path of the bit latches). The plan's zero-gap code of 3 to 8 at ff_hot
+       is not reached, because the zero-gap offset does not follow t_LSB over
+       corners closely enough (see the failure log).
+     - transfer bench at ss_cold and ff_hot (rows lsb, inl, function,
+       zero_code, full_code), run 10
    * - 5
      - At ss_cold the DAC switches move about 1.3 ns after the clock edge, so
        a comparator at T/2 + 0.2 ns leaves 0.45 ns to settle. d_cosim has no
@@ -70,9 +72,9 @@ covers it. A cover marked pending is listed in signoff/pending.
      - The logic in d_cosim draws no power, so the power bench would read about
        0.3 mW for a macro that draws about 0.8 mW.
      - medium
-     - The power bench is to run the logic as kit cells, summed over VDD,
-       VRST, VREFDAC and IREF.
-     - power bench; the row stays pending until the logic runs as kit cells
+     - The power bench runs the routed logic as kit cells, clock tree
+       included, and sums power over VDD, VRST, VREFDAC and IREF.
+     - power bench (row power, logic share printed apart), run 10
    * - 7
      - The supply-ripple allowances added to 1.16 LSB at ff_hot, not 0.9, and
        seven of ten frames can see one ripple level.
@@ -101,7 +103,8 @@ covers it. A cover marked pending is listed in signoff/pending.
      - low
      - TRIM moves the diode width in equal ratio steps of 5.7%, 0.80 at 000
        to 1.18 at 111, through a thermometer decode.
-     - trim bench, pending
+     - trim bench on the model (stretch row lsb_trimmed), run 10, and `make
+       trim` on the transistors, run 11
 
 2 Findings of the second reading
 ================================
@@ -123,21 +126,24 @@ Two more cases came from a second reading of the plan.
        decision logic. d_cosim has no setup time and OpenSTA sees this path
        only through an input delay that nothing ties to the comparator.
      - medium
-     - The comparator bench holds the time by which COMP settles before the
-       next rising edge at every corner. The flow is to constrain the COMP input
-       with that latest arrival and take the bridge delays from post-route
-       timing, clock tree included.
-     - comparator bench (row comparator_margin); the flow constraint is pending
+     - Replaced by the decision path of entries 18 to 20: no comparator
+       decision enters a flip-flop within its cycle. The bit latch lines are
+       read on the falling edge, and the flow constrains them with their
+       latest settled time from the comparator bench and the clock leaf's
+       latency from the flow.
+     - comparator bench (rows latch_margin, comparator_errors), flow bench
+       (row flow_setup), run 10
    * - 12
      - CODE and DONE changed on the same clock edge, so a register clocked by
        DONE could store an old or mixed code.
      - medium
-     - DONE rises on the falling clock edge after CODE changes, which gives a
-       register clocked by DONE half a clock period (1.56 ns) of set-up. A
-       whole cycle, as first proposed, put DONE 39.4 ns after the later edge at
-       one clock phase. DONE falls half a cycle after ARM rises, and CODE holds
-       until the eighth decision of the next conversion.
-     - transfer bench (row conversion_time includes the half cycle)
+     - With the decision path of entries 18 to 20, CODE changes on the falling
+       edge after the last decision and DONE rises on the next falling edge, a
+       whole period (3.125 ns) later, and stays high for three periods. CODE
+       holds until the falling edge after the next conversion's last
+       decision.
+     - transfer bench (row conversion_time), logic bench (CODE and DONE
+       timing, row logic_bench), run 10
 
 3 Findings on the second plan
 =============================
@@ -177,10 +183,12 @@ part by the next revision of the logic, as marked.
        CLK edge, so the DAC settles for 0.1 to 0.3 ns instead of 0.8 ns at
        ss_cold.
      - high
-     - The bridges are to carry the routed clock latency and output-buffer
-       delay, and the decision is to be taken at the DAC bit drivers.
-     - pending: the flow script and the decision path come with the next
-       revision of the logic
+     - The bridges carry the routed design's slow delays from the CLK pin
+       (1.51 ns for the trial lines, 2.13 ns for RSTTOP, 0.56 ns for the
+       comparator's clock leaf), the DAC ports are left unbuffered, and the
+       comparator takes its clock from the logic's tree.
+     - flow bench (rows flow_setup, flow_hold), dac_settle and comparator
+       benches with those delays, transfer bench at ss_cold, run 10
    * - 15
      - The plan's conversions cost about 213 CPU minutes before block
        benches, extraction and faults, over CI's 120 minutes on 2 cores.
@@ -189,7 +197,7 @@ part by the next revision of the logic, as marked.
        DAC and comparator as its load, test-mode frames are 70 ns, the
        benches start sooner after reset, and CODE drives its pins without
        kit buffers.
-     - CPU sum of each bench from a whole run, in the README
+     - CPU sum of each bench from a whole run, in the README (run 10)
    * - 16
      - With the pump's offset within 10 ps but t_LSB where it was, no K keeps
        both end codes of the sweep off the clips at every crossing.
@@ -205,8 +213,9 @@ part by the next revision of the logic, as marked.
      - medium
      - The tester's procedure waits 1 us after each change and discards
        the conversions meanwhile.
-     - pending: the trim procedure on the transistors, as one transient with
-       its changes and waits, comes with the trim bench
+     - `make trim` on the transistors, one transient with TEST raised and one
+       with the TRIM step, each with its wait (run 11), and the logic bench's
+       TEST and TRIM cases (row logic_bench, run 10)
 
 4 Findings on the decision path
 ===============================
@@ -233,7 +242,7 @@ it read that revision with the circuit files. Its three cases follow.
      - The registers that start a conversion load from the first
        synchroniser stage, so the first trial starts one cycle earlier. The
        transfer bench walks the input phase over a whole clock period.
-     - transfer bench (row conversion_time, worst phase of 16)
+     - transfer bench (row conversion_time, worst phase of 16), run 10
    * - 19
      - A decision that settles after the bit latch's window but before the
        logic samples COMP reaches CODE and not the plate, an error of up to
@@ -242,7 +251,7 @@ it read that revision with the circuit files. Its three cases follow.
      - CODE is read from the eight bit latches, and ABOVE needs SET high and
        RESET low behind thresholds that a common-mode dip cannot pass.
      - comparator bench (row comparator_errors, decision line against plate
-       down to 1 nV)
+       down to 1 nV), run 10
    * - 20
      - Behind the logic's clock tree the comparator's edge comes 0.5 to 0.7
        ns after the port CLK, so a window that closes with the port CLK shuts
@@ -252,4 +261,4 @@ it read that revision with the circuit files. Its three cases follow.
        and ABOVE closes with the comparator's own buffered clock, ahead of
        its latch reset.
      - comparator bench (rows latch_margin and trial_clearance at the three
-       corners)
+       corners), run 10

@@ -155,7 +155,8 @@ near  post_trim_icp_ratio_0 {figure [lindex $result 1] lsb_ratio_0} [expr {0.87 
 near  post_trim_icp_ratio_4 {figure [lindex $result 1] lsb_ratio_4} 1.0 1e-9
 near  post_trim_icp_ratio_7 {figure [lindex $result 1] lsb_ratio_7} [expr {0.87 / 0.74}] 1e-4
 near  post_trim_icp_test    {figure [lindex $result 1] test_ratio} [expr {1.02 / 16}] 1e-6
+near  post_trim_icp_lsb     {figure [lindex $result 1] lsb_mv} 1.6 1e-9
 
-foreach case {no_code5 no_calibration failed code9 inverted no_test} {
+foreach case {no_code5 no_calibration failed code9 inverted no_test no_msb} {
     equal post_trim_icp_$case {lindex [run_post trim_icp [file join $cases trim_icp_$case.log]] 0} 1
 }

@@ -328,6 +328,16 @@ proc trim_currents {text} {
     return $currents
 }
 
+# LSB on TOP in volts from the MSB trial's step of 128 units
+proc trim_lsb_volts {text} {
+    set step [single_record $text msb_step {top_before_v top_after_v}]
+    set rise [expr {[dict get $step top_after_v] - [dict get $step top_before_v]}]
+    if {[dict get $step top_before_v] < 0.0 || $rise <= 0.0} {
+        error "the MSB trial moves TOP by $rise V"
+    }
+    return [expr {$rise / 128.0}]
+}
+
 # test-mode current over the normal one at the default code 100
 proc trim_test_ratio {text currents} {
     set records [measure::records $text test_charge {width_s top_before_v top_after_v}]
@@ -346,6 +356,7 @@ proc post_trim_icp {text} {
         dict set figures lsb_ratio_$code [expr {[dict get $currents 4] / $current}]
     }
     dict set figures test_ratio [trim_test_ratio $text $currents]
+    dict set figures lsb_mv [expr {[trim_lsb_volts $text] * 1e3}]
     print_figures $figures
 }
 

@@ -2,9 +2,13 @@
 # ----------------------------------------------------------------------------
 # trim_model.tcl    tester's trim procedure on the model at one corner
 # ----------------------------------------------------------------------------
-# The model takes its parameters from the transfer bench's block decks, run
-# here again, and its pump current at every TRIM code and in test mode from
-# benches/trim_icp.sp, all at this corner.
+# The procedure works on slopes alone, so the model takes from
+# benches/trim_icp.sp at this corner only what sets them: the pump current at
+# every TRIM code and in test mode, TOP's capacitance and the LSB on TOP. The
+# PFD reset pulse, the pump's turn-on charge, the reset step and the
+# comparator's offset move every code alike and are left at zero, and the
+# EVT and comparator delays, which only time the conversion, are the
+# transfer bench's at tt.
 
 set tools [file dirname [file normalize [info script]]]
 source [file join $tools transfer.tcl]
@@ -14,6 +18,9 @@ namespace eval trim_model {
     variable target_lsb_ps 5.0
     variable test_scale    16
     variable default_code  4
+    variable offset_units  14
+    variable t_evt_ps      358
+    variable t_cmp_ps      841
 }
 
 # t_LSB in ps from the codes of the model bench's points against their gaps
@@ -48,6 +55,27 @@ proc trim_model::deck {source root header netlist} {
         [lrange $lines 1 end]] \n]\n
 }
 
+# model parameters: the measured slopes, offsets at zero, delays at tt
+proc trim_model::parameters {currents test_ratio c_u c_top} {
+    variable offset_units
+    variable t_evt_ps
+    variable t_cmp_ps
+    if {$c_u <= 0.0 || $c_top <= ($offset_units + 256) * $c_u} {
+        error "a unit of $c_u fF does not fit in $c_top fF of TOP"
+    }
+    set values [dict create \
+        t_rst 0 t_evt $t_evt_ps t_pump 0 q_short 0 tau_short 50 \
+        test_ratio $test_ratio c_u $c_u c_par [expr {$c_top - ($offset_units + 256) * $c_u}] \
+        k_offset $offset_units vrefdac $transfer::vrefdac vrst $transfer::vrst \
+        v_inj 0 v_os 0 reset_memory 0 t_cmp $t_cmp_ps \
+        t_bridge_rise $transfer::bridge_rise_ps t_bridge_fall $transfer::bridge_fall_ps \
+        t_clock_leaf $transfer::clock_leaf_ps]
+    dict for {code current} $currents {
+        dict set values i_cp_trim$code [expr {$current * 1e6}]
+    }
+    return $values
+}
+
 proc trim_model::run_model {folder binary params arguments} {
     set log [file join $folder trim_model_[lindex $arguments 0].log]
     if {[catch {exec vvp -n $binary +params=$params {*}[lrange $arguments 1 end] > $log 2>@1} message]} {
@@ -70,39 +98,29 @@ proc trim_model::main {} {
     set folder $env(SIGNOFF_DIR)
     set corner $env(SIGNOFF_CORNER)
 
-    # block decks
-    foreach {name source} {model_pump benches/model_pump.sp model_comp benches/model_comp.sp
-                           trim_icp benches/trim_icp.sp} {
-        if {![file readable $source]} {
-            transfer::fail "no $source; run from the project root"
-        }
-        transfer::write_text [file join $folder $name.sp] \
-            [deck $source $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    # pump deck
+    if {![file readable benches/trim_icp.sp]} {
+        transfer::fail "no benches/trim_icp.sp; run from the project root"
     }
+    transfer::write_text [file join $folder trim_icp.sp] \
+        [deck benches/trim_icp.sp $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
     transfer::write_text [file join $folder .spiceinit] "set num_threads=1\n"
-    foreach name {model_pump model_comp trim_icp} {
-        transfer::run_deck $folder $name
-    }
+    transfer::run_deck $folder trim_icp
 
-    # parameters, with the measured current at every code and in test mode
+    # parameters
     if {[catch {
-        set comparator [transfer::read_comparator [transfer::checked_log $folder model_comp]]
-        set pump [transfer::read_pump [transfer::checked_log $folder model_pump] \
-            [dict get $comparator c_top]]
-        set values [transfer::parameters $pump $comparator]
         set text [transfer::checked_log $folder trim_icp]
         set currents [trim_currents $text]
-        dict for {code current} $currents {
-            dict set values i_cp_trim$code [expr {$current * 1e6}]
-        }
-        dict set values test_ratio [trim_test_ratio $text $currents]
+        set c_top [expr {[top_capacitance $text] * 1e15}]
+        set c_u [expr {[trim_lsb_volts $text] * $c_top / $transfer::vrefdac}]
+        set values [parameters $currents [trim_test_ratio $text $currents] $c_u $c_top]
         set parameter_text [transfer::parameter_text $values $corner]
     } message]} {
         transfer::fail $message
     }
     set params [file join $folder params_trim_$corner.txt]
     transfer::write_text $params \
-        "# pump currents at every TRIM code and test_ratio from benches/trim_icp.sp\n$parameter_text"
+        "# written by tools/trim_model.tcl: pump currents, test_ratio, c_u and c_par from\n# benches/trim_icp.sp; offsets zero and delays from the transfer bench at tt\n$parameter_text"
 
     # model
     set binary [file join $folder trim_tb.vvp]
@@ -127,6 +145,7 @@ proc trim_model::main {} {
         dict set figures icp_ua_$key [expr {$current * 1e6}]
     }
     dict set figures test_ratio       [dict get $values test_ratio]
+    dict set figures c_u_ff           $c_u
     dict set figures lsb_test_ps      $test_lsb
     dict set figures trim_code        $code
     dict set figures lsb_predicted_ps $predicted

@@ -182,7 +182,7 @@ write_case comp_offset_all_low.log [lrange $offset 0 30]
 # trim: I_CP from 1.1 mA at code 000 down to 0.74 mA at 111, on 3 pF of TOP,
 # with 5 mV of offset in every drop; the calibration charge of 210 fC lifts
 # TOP by 70 mV; in test mode the pump gives 1.02 / 16 of code 100's current
-# with 2 mV of offset
+# with 2 mV of offset; the MSB trial lifts TOP by 204.8 mV, 1.6 mV a unit
 set trim_icp {}
 foreach code {0 1 2 3 4 5 6 7} current {1.1e-3 1.04e-3 0.98e-3 0.92e-3 0.87e-3 0.82e-3 0.78e-3 0.74e-3} {
     foreach pulse {2 3} width {4.9e-10 9.9e-10} {
@@ -192,6 +192,7 @@ foreach code {0 1 2 3 4 5 6 7} current {1.1e-3 1.04e-3 0.98e-3 0.92e-3 0.87e-3 0
     }
     if {$code == 4} {
         lappend trim_icp "calibration 0 charge_c 2.1e-13 top_before_v 1.21 top_after_v 1.28"
+        lappend trim_icp "msb_step 0 top_before_v 1.28 top_after_v 1.4848"
     }
 }
 foreach pulse {2 3} width {4.9e-10 9.9e-10} {
@@ -201,6 +202,7 @@ foreach pulse {2 3} width {4.9e-10 9.9e-10} {
 }
 write_case trim_icp_known.log $trim_icp
 write_case trim_icp_no_test.log [lsearch -all -inline -not $trim_icp "test_charge *"]
+write_case trim_icp_no_msb.log [lsearch -all -inline -not $trim_icp "msb_step *"]
 write_case trim_icp_reversed.log [lreverse $trim_icp]
 write_case trim_icp_no_code5.log [lsearch -all -inline -not $trim_icp "* code 5 *"]
 write_case trim_icp_no_calibration.log [lsearch -all -inline -not $trim_icp "calibration *"]

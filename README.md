@@ -2,124 +2,207 @@
 
 bristdc is a time-to-digital converter hard macro for SKY130. It is the phase detector of a digital fractional-N PLL:
 it resolves the gap between the rising edges of REF and OSC in steps of about 5 ps and returns an 8-bit code within
-40 ns of the later edge, at 20 MS/s from a 1.71 to 1.89 V supply over -40 to 85 C.
+40 ns of the later edge, at 20 MS/s from a 1.71 to 1.89 V supply over -40 to 85 C. The datasheet is doc/datasheet.md.
 
 A tri-state PFD turns the edge gap into a pulse on UP. A cascoded NMOS charge pump sinks I_CP (16 units of about 57 uA)
 from the top plate TOP of a binary MIM DAC for the width of that pulse. Its cascode sources run at a level taken from a
-divider on VREFDAC, so the charge that each pulse shares between TOP and the unit nodes is the same at every corner. The DAC then works as the capacitor array of an
-8-bit SAR ADC, whose StrongARM comparator holds TOP against VRST. The code is
+divider on VREFDAC, so the charge that each pulse shares between TOP and the unit nodes is the same at every corner.
+The DAC then works as the capacitor array of an 8-bit SAR ADC, whose StrongARM comparator holds TOP against VRST. Each
+decision acts at the DAC without passing through the logic: the comparator raises ABOVE, and the latch in the active
+bit's driver releases that plate. The logic, sar_ctrl, only sequences the trial lines and reads the code back from the
+eight bit latches. The code is
 
     code = (t_in + t_off) / t_LSB - K,    t_LSB = VREFDAC x C_u / I_CP
 
-where t_off is the PFD reset pulse plus the pump's turn-on charge in time, C_u the 2 x 2 um MIM unit and K = 16 the
+where t_off is the PFD reset pulse plus the pump's turn-on charge in time, C_u the 2 x 2 um MIM unit and K = 14 the
 units of the offset branch.
 
 ```
-                 +-----+   UP    +---------+    TOP    +------------+
-   REF --------->|     |-------->| cp_core |<--------->|    cdac    |
-   OSC --------->| pfd |         | 16 units|     |     | K=16 and   |
-                 |     |         | trim    |     |     | 128 ... 1  |
-                 +-----+         | reset   |     |     +------------+
-                  |  ^           +---------+     |           ^
-              EVT |  | ARM           ^ RSTTOP    v           | OFS, DAC[7:0]
-                  |  |           +-------------------+       |
-   CLK -----------|--|---------->| comparator        |       |
-                  |  |           | StrongARM, gate   |       |
-                  |  |           +-------------------+       |
-                  |  |              | COMP   | CLKI          |
-                  v  |              v        v               |
-                 +-------------------------------------------------+
-                 |                     sar_ctrl                    |--> CODE[7:0], DONE
-                 +-------------------------------------------------+
+                 +-----+   UP    +---------+    TOP    +---------------------+
+   REF --------->|     |-------->| cp_core |<--------->| cdac, K = 14 and    |
+   OSC --------->| pfd |         | 16 units|     |     | 128 ... 1, a latch  |
+                 |     |         | trim    |     |     | in each bit driver  |
+                 +-----+         | reset   |     |     +---------------------+
+                  |  ^           +---------+     |       ^ OFS,     |    ^
+              EVT |  | ARM           ^ RSTTOP    v       | TRIAL7..0|    | ABOVE
+                  |  |           +-------------------+   |          |    |
+                  |  |           | comparator        |---|----------|----+
+                  |  |           | StrongARM, gate   |   |          | D7..0
+                  |  |           +-------------------+   |          v
+                  v  |                     ^ CLK_CMP     |
+                 +----------------------------------------------------------+
+   CLK --------->|                        sar_ctrl                          |--> CODE[7:0], DONE
+                 +----------------------------------------------------------+
    IREF, TEST -> cp_core   TRIM[2:0] -> sar_ctrl -> cp_core   VREFDAC -> cdac, cp_core   VRST -> cp_core, comparator
 ```
 
 ## 1 Results
 
-The pump core is drawn (section 1.2), and every bench of the converter simulates its extracted netlist, with
+The pump core is drawn (section 1.5), and every bench of the converter simulates its extracted netlist, with
 capacitance only, beside the schematics of the PFD, the DAC and the comparator. signoff labels such a row "on the
-schematic", because not every block is drawn. The logic runs in d_cosim behind bridges with the ss_cold
-clock-to-output of the kit flip-flop.
+schematic", because not every block is drawn. The logic runs in d_cosim behind bridges that carry the routed logic's
+delays at the slow corner (section 1.2), except in the power bench, which runs the routed logic as kit cells.
 
-The figures come from run 4, `.ci/run` on a clean clone of commit 06bf38c with an empty HOME, which ended SIGNOFF OPEN
-for signoff/bristdc.toml and SIGNOFF PASS for signoff/cp_core.toml. Run 8, the same on commit bff2fd9, gave the same
-figures and verdicts. The following table gives each row with its limit
-and its figure at each corner, the rows of the specification first. The mismatch rows give the range over their ten
-fixed-seed samples at typical.
+The figures come from run 10, `.ci/run` on a clean clone of commit cd2d3cf with an empty HOME. It ended SIGNOFF FAIL
+for signoff/bristdc.toml only because the pending row of model_agreement had become stale (the row was met), and SIGNOFF
+PASS for signoff/cp_core.toml. The row was then taken out of signoff/pending, which is the only change of the sign-off's
+inputs since. The following table gives each row with its limit and its figure at each corner, the rows of the
+specification first. The mismatch rows give the range over their ten fixed-seed samples at typical.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt (least code step, 16 gaps) | 1 or more | 12 | | | met |
-| function (least code step, 16 gaps) | 1 or more | 12 | 10 | 15 | met |
-| lsb | 4.0 to 6.5 ps | 5.02 | 5.91 | 4.23 | met |
-| inl | 2 LSB or less | 0.84 | 1.79 | 0.60 | met |
-| conversion_time | 40 ns or less | 37.08 | 37.20 | 37.05 | met |
-| supply_ripple | -1 to 1 LSB | -0.5 | 0.5 | -0.3 | met |
-| test_ratio | -3 to 3 % | -0.42 | -0.29 | -0.40 | met |
+| function_tt (least code step, 16 gaps) | 1 or more | 13 | | | met |
+| function (least code step, 16 gaps) | 1 or more | 13 | 11 | 15 | met |
+| lsb | 4.0 to 6.5 ps | 5.02 | 5.90 | 4.22 | met |
+| inl | 2 LSB or less | 0.83 | 1.37 | 0.82 | met |
+| conversion_time (worst of 16 phases) | 40 ns or less | 37.60 | 37.62 | 37.58 | met |
+| supply_ripple | -1 to 1 LSB | 0.4 | 0.6 | -0.3 | met |
+| test_ratio | -3 to 3 % | -0.62 | -1.00 | -0.40 | met |
 | test_ratio_mismatch (pump core with its TOP load) | -3 to 3 % | -1.22 to 0.27 | | | met |
-| time_noise (estimate from .noise) | 2 ps rms or less | 1.55 | | | met |
-| power | 1.5 mW or less | not measured | | | pending: the logic in d_cosim draws nothing (analog part 0.33 mW) |
-| model_agreement | 1 LSB or less | no model | | | pending |
-| logic_bench, logic_reset | 0 | no bench | | | pending |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | no bench | | | pending |
-| supply_gain (stretch) | -3 to 3 % | 0.60 | | | met |
-| lsb_trimmed (stretch) | 4.8 to 5.2 ps | no bench | | | not built |
-| zero_code | 1 or more | 3 | 4 | 1 | met |
-| full_code | 254 or less | 203 | 175 | 238 | met |
+| time_noise (estimate from .noise) | 2 ps rms or less | 1.54 | | | met |
+| power (routed logic as kit cells) | 1.5 mW or less | 0.92 | | | met |
+| model_agreement (largest code difference) | 1 LSB or less | 1 | 1 | 1 | met |
+| logic_bench (failures) | 0 | 0 | | | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | met |
+| flow_violations | 0 | 0 | | | met |
+| flow_setup (worst of slow and fast) | 0 ns or more | 0.101 | | | met |
+| flow_hold (worst of slow and fast) | 0 ns or more | 0.218 | | | met |
+| supply_gain (stretch) | -3 to 3 % | 0.20 | | | met |
+| lsb_trimmed (stretch, model) | 4.8 to 5.2 ps | 5.04 | 5.06 | 4.98 | met |
+| zero_code | 1 or more | 5 | 6 | 2 | met |
+| full_code | 254 or less | 205 | 177 | 240 | met |
 | pfd_reset_pulse | 80 to 150 ps | 117.1 | 137.8 | 97.1 | met |
 | pfd_slope | 0.99 to 1.01 | 1.006 | 1.007 | 1.007 | met |
-| pump_ratio (pump core alone) | -1 to 1 % | -0.51 | -0.80 | -0.15 | met |
-| pump_offset | -5 to 5 ps | 0.55 | -1.79 | -0.34 | met |
-| pump_drift | -0.1 to 0.1 LSB | -0.014 | -0.011 | 0.054 | met |
+| pump_ratio (pump core alone) | -1 to 1 % | -0.51 | -0.80 | -0.14 | met |
+| pump_offset | -5 to 5 ps | 0.55 | -1.78 | -0.32 | met |
+| pump_drift | -0.1 to 0.1 LSB | -0.014 | -0.011 | 0.058 | met |
 | reset_switch | 250 ohm or less | 111 | 214 | 79 | met |
-| dac_settling | 0.25 LSB or less | 0.006 | 0.076 | 0.001 | met |
-| comparator_margin | 0.3 ns or more | 0.71 | 0.39 | 0.88 | met |
+| dac_settling | 0.25 LSB or less | 0.007 | 0.038 | 0.000 | met |
+| latch_margin | 0.1 ns or more | 0.627 | 0.136 | 0.823 | met |
+| trial_clearance | 0.2 ns or more | 0.751 | 0.682 | 0.795 | met |
 | comparator_errors | 0 | 0 | 0 | 0 | met |
-| comparator_offset (mean +-3 sigma, ten samples) | -8 to 8 LSB | -17.4 to 18.0 | | | pending (section 1.4) |
+| comparator_offset (mean +-3 sigma, ten samples) | -8 to 8 LSB | -17.4 to 18.3 | | | pending (section 1.7) |
 | pump_ratio_extracted (signoff/cp_core.toml) | -1 to 1 % | -0.50 | -0.84 | -0.15 | met |
 
-The pump bench gave t_LSB of 5.05, 5.94 and 4.25 ps at the three corners from its own slopes. The time-noise estimate
-has three parts at typical: the pump over a 1 ns window (0.53 ps), the reset noise held on TOP (0.24 ps) and the
-comparator's input pair over its 31 ps integration window (1.44 ps). ngspice has no periodic noise analysis, so each
-part is a .noise run at a fixed bias, and the figure is an estimate.
+The planted faults were all caught in run 10: the reset-loop NMOS of the PFD drawn as standard-Vt devices
+(pfd_reset_pulse, the model's t_rst), a delay-chain NMOS of the comparator at ten times its length (latch_margin), the
+result registers of sar_ctrl clocked on the wrong edge (logic_bench), and unit 1's TOP cascode gate on the wrong line
+in the layout (LVS of signoff/cp_core.toml).
 
-The 16-gap sweep gave the following codes (run 4). The zero-gap code at ff_hot is 1, the least that the row allows.
+The 16-gap sweep gave the following codes, transistors first and model second where they differ (run 10).
 
 | Gap (ps) | 0 | 67 | 133 | 200 | 267 | 333 | 400 | 467 | 533 | 600 | 667 | 733 | 800 | 867 | 933 | 1000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 17 | 31 | 44 | 57 | 71 | 83 | 97 | 110 | 123 | 136 | 150 | 163 | 176 | 190 | 203 |
-| ss_cold | 4 | 17 | 30 | 40 | 51 | 62 | 74 | 85 | 96 | 107 | 119 | 130 | 141 | 152 | 164 | 175 |
-| ff_hot | 1 | 17 | 33 | 48 | 64 | 80 | 95 | 111 | 127 | 143 | 158 | 174 | 190 | 206 | 222 | 238 |
+| tt | 5 | 19 | 33 | 46 | 59 | 72 | 86 | 99 | 112 | 125 | 139/138 | 152 | 165 | 178 | 192/191 | 205/204 |
+| ss_cold | 6 | 18/19 | 31 | 42 | 53 | 64/65 | 75/76 | 87 | 98 | 109 | 120 | 132 | 143 | 154 | 165 | 177/176 |
+| ff_hot | 2 | 19 | 35 | 50 | 66 | 81/82 | 97 | 113 | 129 | 145/144 | 160 | 176 | 192/191 | 208/207 | 224/223 | 240/239 |
 
-At ss_cold the first two steps are 13 codes against 11.3 on average, because pulses shorter than about 300 ps deliver
-more charge per picosecond than long ones. This sets the INL of 1.79 LSB there.
+At ss_cold the first step is 12 codes against 11.3 on average, because pulses shorter than about 300 ps deliver more
+charge per picosecond than long ones. This sets the INL of 1.37 LSB there. Rows marked pending stand in signoff/pending
+with their reason, and CI prints that list.
 
-Rows marked pending stand in signoff/pending with their reason, and CI prints that list.
+### 1.1 Decision path
 
-### 1.1 Schematic against extracted core
+A decision never enters a flip-flop of the logic within its cycle. The comparator raises ABOVE while its latch has
+decided that TOP is above VRST (SET high and RESET low) and its own buffered clock is still low, and the latch in the
+driver of the active bit (its trial line high, the next one still low) releases the plate. Both latch outputs of the
+StrongARM dip by about 1 V before one of them recovers, so SET passes a high-threshold inverter and RESET a
+low-threshold one on the way to ABOVE. The comparator bench drives the real DAC's bit 7 and checks the decision line
+against its plate down to 1 nV (section 3 of the failure log has the cases that failed first).
 
-The converter's rows that the pump sets were also run on the bare schematic of the pump core, without wire loads (run 5,
-`signoff sim signoff/bristdc.toml transfer pump testmode --schematic --samples 0` on commit 06bf38c). The following table
-gives both, schematic first and extracted core (run 4) second, at tt, ss_cold and ff_hot.
+| Figure (comparator bench, run 10) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| latch set before the window closes at 0.4 mV (ns) | 0.627 | 0.136 | 0.823 |
+| ABOVE fallen before the next trial line (ns) | 0.751 | 0.682 | 0.795 |
+| decision line settled after the comparator's clock edge at 0.4 mV (ns) | -0.507 | 0.010 | -0.722 |
+| wrong decisions, line against plate, ABOVE below VRST | 0 | 0 | 0 |
 
-| Row | Limit | tt | ss_cold | ff_hot |
+The comparator bench holds a 2.9 pF capacitor on TOP. With the DAC's top plate instead, the tail's kickback moves TOP
+about 2 mV further than VRST, because most of TOP's capacitance sits behind the DAC switches. That shift is part of the
+converter's offset and of the model's v_os (about 1.5 to 2.4 mV).
+
+### 1.2 Logic and flow
+
+sar_ctrl is a sequencer of one-or-two-gate flags: the registers that start a conversion load from the first
+synchroniser stage, one more trial line rises each cycle, CODE copies the bit latches on the falling edge after the last
+decision, and DONE rises one period later and stays high for three. `tools/flow.tcl` runs the kit's stock OpenROAD flow
+on it (sky130hd, 320 MHz, CORNERS = slow fast with the ss_n40C_1v60 and ff_100C_1v95 Liberty, 5% derate, port buffers
+on the inputs only). The comparator's clock leaves the tree through a copy of the leaf buffer nearest its pin, and the
+bit latch lines are constrained with their latest settled time, 0.60 ns after the CLK pin (the leaf's 0.56 ns plus the
+0.01 ns of the comparator bench at ss_cold). Run 10 gave the following figures.
+
+| Figure | Value |
+|---|---|
+| routing violations | 0 |
+| set-up slack, slow / fast | 0.101 / 0.821 ns |
+| hold slack, slow / fast | 0.695 / 0.218 ns |
+| comparator clock leaf latency at slow | 0.51 to 0.56 ns |
+| DAC and comparator port delays from the CLK pin at slow | 1.27 to 2.13 ns |
+| cells (without fill and taps) | 96 |
+
+The d_cosim bridges carry these slow delays at every corner: 0.56 ns for the comparator's clock, 1.51 ns for the trial
+lines, OFS, CMPEN, CODE and DONE, 1.61 ns for ARM and 2.13 ns for RSTTOP (a set flip-flop). The self-checking logic bench
+runs 373 conversions of the model around the real RTL with a fixed seed (random gaps, RST_N in mid-conversion, TEST and
+TRIM changes with their 1 us wait, gaps outside the window) and counted no failure and no unknown output after reset.
+
+### 1.3 Model
+
+model/bristdc_model.sv is a real-number view of the macro around the real sar_ctrl, written as the equations of the
+code above. The transfer bench runs two block decks for its parameters at each corner (benches/model_pump.sp: the PFD,
+the extracted pump, the DAC and comparator through eight frames; benches/model_comp.sp: a slow ramp of TOP with the
+MSB trial's plates up), writes them to build/model/params_CORNER.txt, runs the model at its own 16 gaps and prints the
+largest code difference. Run 10 gave the following parameters.
+
+| Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| lsb | 4.0 to 6.5 ps | 5.08 / 5.02 | 5.98 / 5.91 | 4.26 / 4.23 |
-| inl | 2 LSB or less | 1.09 / 0.84 | 1.04 / 1.79 | 1.42 / 0.60 |
-| function (least step) | 1 or more | 13 / 12 | 11 / 10 | 15 / 15 |
-| conversion_time | 40 ns or less | 37.08 / 37.08 | 37.21 / 37.20 | 37.04 / 37.05 |
-| zero_code | 1 or more | 9 / 3 | 10 / 4 | 7 / 1 |
-| full_code | 254 or less | 207 / 203 | 178 / 175 | 243 / 238 |
-| test_ratio | -3 to 3 % | 0.22 / -0.42 | 0.67 / -0.29 | 0.31 / -0.40 |
-| pump_ratio | -1 to 1 % | -0.19 / -0.51 | -0.47 / -0.80 | 0.24 / -0.15 |
-| pump_offset | -5 to 5 ps | 31.2 / 0.6 | 26.8 / -1.8 | 34.6 / -0.3 |
-| pump_drift | -0.1 to 0.1 LSB | -0.015 / -0.014 | -0.013 / -0.011 | 0.107 / 0.054 |
+| t_rst (ps) | 117.2 | 138.3 | 96.0 | PFD in model_pump |
+| t_evt (ps) | 357.7 | 445.0 | 299.0 | PFD in model_pump |
+| I_CP at TRIM 100 (uA) | 911.8 | 940.8 | 883.1 | pump charge fit |
+| t_pump (ps) | 14.95 | 15.94 | 13.58 | pump charge fit |
+| q_short (fC) / tau_short (ps) | 131.2 / 43 | 173.8 / 58 | 56094 / 10 | pump charge fit |
+| c_u / c_par (fF) | 9.23 / 454.1 | 11.22 / 460.9 | 7.50 / 446.6 | MSB step and TOP ramp |
+| K (units) | 14 | 14 | 14 | OFS step |
+| v_inj (mV) | 9.66 | 5.94 | 14.79 | TOP opening after reset |
+| v_os (mV) | 1.77 | 1.50 | 2.38 | TOP ramp with the DAC |
+| t_cmp (ps) | 840.6 | 1192.2 | 670.9 | TOP ramp |
 
-The wiring of the drawn core adds about 6 fF to each cascode source and 8 fF to each drain node below the switch, which
-takes about 30 ps from the pump's offset. The divider that sets the cascode source level was chosen on the extracted
-core, so the schematic alone misses pump_offset, and pump_drift at ff_hot.
+The other TRIM codes' currents are I_CP scaled by 1.057 a step and test_ratio is the design 1/16 in this file, and the
+logic's delays are those of the d_cosim view. At ff_hot the short-pulse fit stopped at the 10 ps end of its search, so
+q_short stands for the zero-gap frame's deficit of about 4 fC and is not a physical value. The model agrees with the
+transistors within one code at every gap and corner, with misses both ways, and a transistor code carries about one
+code of numerical uncertainty at reltol 1e-3.
 
-### 1.2 Drawn pump core
+`make linearity CORNER=...` runs the model at 1,024 gaps from 0 to 1.28 ns. With the parameters of run 10 (run 13) it
+gave the following figures. The INL is taken against a least-squares line through the code transitions, and it grows at
+ss_cold from the short-pulse charge, which the 16 gaps sample only at 67 ps intervals.
+
+| Figure (model, run 13) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_LSB (ps) | 5.03 | 5.89 | 4.24 |
+| codes reached | 5 to 255 | 6 to 223 | 2 to 255 |
+| missing codes | 0 | 0 | 0 |
+| DNL, largest (LSB) | 0.25 | 0.15 | 0.18 |
+| INL, largest (LSB) | 1.43 | 2.11 | 0.72 |
+
+### 1.4 Trim
+
+The trim bench runs the tester's procedure on the model at each corner, with the pump current at every TRIM code and in
+test mode from benches/trim_icp.sp (the pump core with its real TOP load): TEST raised, 1 us wait, five gate pulses from
+3.2 to 16 ns at a 100 ns REF period, the slope fit, the TRIM code that brings the predicted t_LSB nearest 5.0 ps, then
+TRIM set, 1 us wait and five normal conversions. `make trim CORNER=...` runs the same procedure on the transistors as two
+transients with TEST and TRIM changed inside them (run 11, at tt and ff_hot on the working tree of commit 7317b38 with
+an offset branch of 16 units, which moves every code by 2 and no slope).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_LSB at default trim, transistors (run 10) | 5.02 | 5.90 | 4.22 |
+| test-mode t_LSB, model (run 10) | 80.81 | 95.52 | 67.51 |
+| TRIM chosen, model | 100 | 001 | 111 |
+| t_LSB after trim, model (run 10) | 5.04 | 5.06 | 4.98 |
+| TRIM chosen, transistors (run 11) | 100 | not run | 111 |
+| t_LSB after trim, transistors (run 11) | 5.04 | not run | 4.98 |
+
+### 1.5 Drawn pump core
 
 layout/cp_core.tcl draws cp_core in Magic from the kit's device generators and explicit wires. The sixteen unit source
 devices form a common-centroid array of 4 x 4 with unit 1 at a centre position, inside a ring of dummies and a substrate
@@ -130,10 +213,12 @@ extraction held 1.51 pF of wiring, and the planted layout fault (unit 1's TOP ca
 
 ![cp_core layout](doc/cp_core_layout.png)
 
-### 1.3 Crossed corners
+### 1.6 Crossed corners
 
 `make crossings` runs the transfer deck and the block benches at the combinations of process, supply, temperature and
-passives that the sign-off corners leave out. The following table comes from run 6 (`signoff run corners/crossings.toml
+passives that the sign-off corners leave out. It was not run again for the decision path of this revision, so the table
+below describes the previous comparator, logic and offset branch (16 units), and its comparator_margin row belongs to a
+bench that has since been replaced. The following table comes from run 6 (`signoff run corners/crossings.toml
 -j 2` on commit 06bf38c, extracted pump core, nominal devices, default trim, 118.5 CPU minutes), with the misses in bold.
 
 | Row | Limit | ff, 1.89 V, -40 C, cap low | fs, 1.89 V, -40 C, cap low | ff, 1.71 V, 85 C, cap low | ss, 1.71 V, 85 C, cap high | sf, 1.71 V, 85 C, cap high | tt, cap low | tt, cap high |
@@ -159,40 +244,43 @@ counted in LSB it moves by about +-5 codes with the MIM corner alone, so no offs
 off the clips at every crossing (failure log, entry 6.9). The PFD reset pulse exceeds its 150 ps at ss, 1.71 V, 85 C.
 These misses stand in signoff/pending under crossings.
 
-### 1.4 Comparator offset and the window after trim
+### 1.7 Comparator offset and the window after trim
 
 The comparator's input offset was measured over ten fixed-seed mismatch samples at tt by slowly ramping TOP across VRST
-(run 4). Its mean is +0.3 LSB and its sigma 5.9 LSB (9.5 mV), so mean +-3 sigma spans -17.4 to +18.0 LSB against the
-+-8 LSB that the row allows. Four resizing attempts did not meet the row without losing the comparator's timing at
-ss_cold (failure log, entry 3.5). The row stands in signoff/pending.
+(run 10). Its mean is +0.5 LSB and its sigma 6.0 LSB, so mean +-3 sigma spans -17.4 to +18.3 LSB against the +-8 LSB
+that the row allows. Four resizing attempts did not meet the row without losing the comparator's timing at ss_cold
+(failure log, entry 3.5). The row stands in signoff/pending.
 
-After trim t_LSB is 4.8 to 5.2 ps, so 1 ns spans 192 to 208 codes, and the zero-gap code at tt is about 3 without
-mismatch. An offset at the low end of the spread (-17.4 LSB) drives the codes of gaps up to about 70 ps to 0, and one at
-the high end (+18.0 LSB) moves the 1 ns code to about 220, inside the range, with 255 reached near 1.17 ns. With the
-offset spread of ten samples the window after trim is therefore about 0.07 to 1.0 ns at tt. The other corners add the
-spread of the PFD reset pulse in LSB (section 1.3).
+After trim t_LSB is 4.8 to 5.2 ps, so 1 ns spans 192 to 208 codes, and the zero-gap code at tt is 5 without mismatch.
+An offset at the low end of the spread (-17.4 LSB) drives the codes of gaps up to about 60 ps to 0, and one at the high
+end (+18.3 LSB) moves the 1 ns code to about 223, with 255 reached near 1.15 ns. With the offset spread of ten samples
+the window after trim is therefore about 0.06 to 1.0 ns at tt.
 
-### 1.5 Range outside the sweep
+### 1.8 Range outside the sweep
 
-ARM stays low for about 43 ns after the later edge, and an input edge in that time is lost. The range bench (`make
-range`, run at tt only, run 7 on commit 06bf38c) holds each gap for three frames at 20 MHz and gave the following codes,
-in the order of the conversions that completed.
+ARM rises three clock periods after RSTTOP closes, about 42.6 to 45.7 ns after the later edge depending on the clock
+phase (the sequence and the bridge delays of section 1.2), and an input edge before it is lost. The range bench (`make
+range`, run 12 at tt on the working tree of commit cd2d3cf) holds each gap for three frames at 20 MHz and gave the
+following codes, in the order of the conversions that completed.
 
 | Gap | Codes | Reading |
 |---|---|---|
-| -8 ns | 2, 255 | the next OSC edge comes before ARM rises and is lost, so the next REF edge is measured to the OSC edge after it |
-| -7 ns | 2, 2, 2 | zero-gap code, as for any negative gap |
-| +8 ns | 255, 2 | the next REF edge is lost, so OSC leads by 42 ns in the next conversion |
-| +10 ns | 255, 2 | as at +8 ns |
+| -8 ns | 4, 255 | the next OSC edge comes before ARM rises and is lost, so the next REF edge is measured to the OSC edge after it |
+| -7 ns | 4, 255 | as at -8 ns |
+| +8 ns | 255, 4 | the next REF edge is lost, so OSC leads by 42 ns in the next conversion |
+| +10 ns | 255, 4 | as at +8 ns |
 
-Codes therefore hold their meaning for gaps from about -7 to +7 ns at typical. Gaps below zero read as the zero-gap code
-and gaps beyond the range read 255. The other corners were not run.
+An edge of the next frame must come after ARM, so codes hold their meaning for gaps from about -4.3 to +4.3 ns at every
+clock phase, and out to about -7 and +7 ns at the most favourable phase. Gaps below zero read the zero-gap code and gaps
+beyond the range read 255. The logic bench's cases in 20 MHz frames at +-5 ns and its isolated conversions at -7 and
++8 ns pass on the model at the clock phases that its seed draws.
 
 ## 2 Use
 
-The set-up needs the machine image of this project: ngspice 45 with d_cosim and Icarus co-simulation, Icarus
-Verilog, Magic, netgen, KLayout, Tcl 8.6, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. The main job is the 16-gap sweep at typical, which prints the figures and the gap-to-code table:
+The set-up needs the machine image of this project: ngspice 45 with d_cosim and Icarus co-simulation, Icarus Verilog,
+Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Tcl 8.6 with tcllib, the SKY130 PDK
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The main job is the 16-gap sweep at typical, which
+prints the figures, the model's parameters and the gap-to-code table of transistors and model:
 
     make transfer
 
@@ -200,10 +288,15 @@ The tests of the project's measurement code and the whole sign-off, as CI runs t
 
     make ci
 
-`make test` runs only the measurement tests, `make layout` draws the pump core into build/layout, and `make signoff`
-runs only the converter's sign-off. `make crossings` runs the transfer and block benches at the crossed corners, outside
-CI. `signoff` judges every row of signoff/bristdc.toml and signoff/cp_core.toml and ends with its verdict. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`make test` runs only the measurement tests, `make logic` the logic bench, `make flow` the stock flow of sar_ctrl,
+`make cells` the flow and the kit-cell netlist of the power bench, `make layout` draws the pump core into build/layout,
+and `make signoff` runs only the converter's sign-off. Outside CI, `make trim CORNER=...` runs the trim procedure on the
+transistors, `make linearity CORNER=...` the model's full sweep with the parameters that the transfer bench wrote,
+`make range` the gaps outside the sweep, and `make crossings` the crossed corners. `make plots RUN=...` draws the
+datasheet's plots from a whole sign-off run, the linearity sweep at tt and the trim runs. It needs a Python with
+matplotlib (`PLOT_PYTHON=...`), which CI does not install because it draws no plot. `signoff` judges every row of
+signoff/bristdc.toml and signoff/cp_core.toml and ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in signoff/pending.
 
 ## 3 Files
 
@@ -211,52 +304,55 @@ The design is organised as follows.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block (pfd, cp_core, cdac, comparator), the top level bristdc.spice and the d_cosim view of the logic |
+| cells/ | one SPICE subcircuit a block (pfd, cp_core, cdac with its bit latches, comparator), the top level bristdc.spice and the d_cosim view of the logic |
 | rtl/ | sar_ctrl.sv, the SAR sequencer with the TRIM decode, and its flat-vector wrapper for d_cosim |
+| model/ | the real-number model of the macro and the logic bench's parameters |
+| flow/ | the stock flow's configuration, constraints and clock-leaf hook for sar_ctrl |
 | layout/ | the Magic script of the pump core and the script that draws its picture |
-| benches/ | plain ngspice decks, one a figure group, and the shared fixture of sources and loads |
-| tools/ | the figures that the project computes itself (fits, INL, ratios, shifts, offsets) and the test-mode command bench |
+| benches/ | plain ngspice decks, one a figure group, the model's block decks, the shared fixture, and the SystemVerilog benches of the model |
+| tools/ | the command benches (transfer, testmode, logic, flow, trim), the figures that the project computes itself, the synthesis to kit cells and the plot script |
 | tests/ | tests of those figures on the logs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the locked limits, the configurations of the converter and the pump core, and the pending list |
 | corners/ | the configuration of the crossed corners, run by `make crossings` |
-| doc/ | design review log, failure log and the layout picture |
+| doc/ | datasheet, design review log, failure log and the plots |
 
 ## 4 Run time
 
-Run 8, the whole of `.ci/run` on a clean clone of commit bff2fd9 with an empty HOME and nothing else on the machine,
-took 10,808 CPU seconds (180.1 CPU minutes) and 26.5 minutes of wall time on 8 cores, and gave the figures of run 4. Run
-4 took 189.8 CPU minutes and 33.6 minutes while a crossed-corner run used two more cores beside it. Run 9, the same on
-commit 51758ea, whose change from bff2fd9 is this file alone, took 10,632 CPU seconds (177.2 CPU minutes) and 26.8
-minutes with the same figures and verdicts. That is within the
-plan's 200 CPU minutes, so a machine with 2 cores needs about 90 minutes of CI's 120, but over the 160 CPU minutes aimed
-at for this revision. The following table gives each bench's share in run 8, as the wall time of its runs added up. Each
-run is one single-thread ngspice process, and no more runs than cores were under way, so these are close to CPU time.
+Run 10, the whole of `.ci/run` on a clean clone of commit cd2d3cf with an empty HOME, took 15,564 CPU seconds (259.4
+CPU minutes) and 40.4 minutes of wall time on 8 cores, with a 12-minute range run on one more core beside it. That is
+over the plan's 200 CPU minutes, and a machine with 2 cores would need about 130 minutes, over CI's 120. The following
+table gives each bench's share, as the wall time of its runs added up. Each run is one single-thread ngspice process,
+and no more runs than cores were under way, so these are close to CPU time.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| ripple | 3 | 3,013 |
-| pump (three corners and ten mismatch samples) | 13 | 2,412 |
-| transfer | 3 | 2,116 |
-| testmode | 3 | 1,107 |
-| comp_offset (ten mismatch samples) | 10 | 492 |
-| supply | 1 | 367 |
-| power | 1 | 231 |
-| pfd, comparator, dac_settle, noise | 10 | 478 |
-| cp_core DRC, LVS, extraction and its pump row | | 213 |
-| faults of both configurations | | 49 |
+| ripple | 3 | 4,323 |
+| transfer (block decks and the transistor sweep) | 3 | 3,167 |
+| pump (three corners and ten mismatch samples) | 13 | 2,816 |
+| testmode | 3 | 1,666 |
+| trim (block decks, pump currents and the model) | 3 | 860 |
+| faults of both configurations | | 917 |
+| power (routed logic as kit cells) | 1 | 547 |
+| supply | 1 | 498 |
+| pump row of signoff/cp_core.toml | 3 | 455 |
+| comparator, dac_settle, pfd, noise | 10 | 900 |
+| comp_offset (ten mismatch samples) | 10 | 311 |
+| flow | 1 | 113 |
 
-The miss against 160 minutes has three causes. The pump bench now loads TOP with the real DAC and comparator and runs on
-the extracted core, so its thirteen runs take about a quarter of the whole. The ripple bench still simulates 69
-conversions. The comparator offset adds ten samples. The bench cuts of this revision (earlier first conversion, 70 ns
-test-mode frames, no kit buffers on CODE) took 13% from the transfer deck and 42% from the test-mode bench at tt.
+The stock flow also runs once in the build, for the power bench's netlist (about 150 CPU seconds). Against run 8 of the
+last revision (180.1 CPU minutes) the decision path added about a fifth to every whole-converter deck (the eight bit
+latches hold about 200 transistors), and the model's block decks, the trim bench, the gate-level power run, the flow and
+the two new faults added the rest. The overrun stands as an open item in signoff/pending (cpu_budget), with the
+measures not yet taken: a shorter pump deck for the mismatch samples, the trim bench without its own model decks, and
+shorter block decks for the model.
 
-The fits, INL, ratios, shifts, offsets and the noise sum are computed in Tcl and tested. The integration of the noise
-spectra over frequency and the direct figures of the block decks are computed in the decks' own control blocks and have
-no tests of their own.
+Every figure that the project computes itself (fits, INL, ratios, shifts, offsets, the noise integration, the block
+decks' direct figures and the model's parameter fits) is computed in Tcl and tested on the logs in tests/cases. The decks
+print readings only: times, levels, codes read from the pins, and differences of two readings such as a pulse width or
+a TOP step.
 
-## 5 Not built yet
+## 5 Open items
 
-The real-number model, the logic's self-checking bench and flow, the logic as kit cells for the power row, the trim
-procedure, the circuit fault that moves a model figure, the logic fault and the datasheet are not built, and the
-figures computed inside the block decks have no tests of their own. The comparator offset row is not met. Each stands in
-signoff/pending.
+The comparator offset row is not met (section 1.7), the crossed corners of the previous revision have misses and were
+not run again (section 1.6), and the whole sign-off exceeds its CPU budget (section 4). Each stands in signoff/pending,
+which CI prints.

@@ -23,6 +23,22 @@ TRIM 100 level over hundreds of nanoseconds, and the early conversions would hav
 logic view now drives THERM7..1 from a look-up of the TRIM pins, and the RTL decode takes over when RST_N releases, so a
 wrong decode in the RTL still shows after reset. Every bench holds RST_N low at its operating point.
 
+1.5 **COMP too late for the logic.** A static timing check of the first logic on the slow Liberty found the
+comparator's decision 0.95 ns short of a flip-flop's set-up, which d_cosim had hidden. Each decision now releases its
+plate through a latch in the DAC driver, and the logic only sequences trial lines (architecture, section 10.1).
+
+1.6 **Half-cycle paths in the sequencer.** The first sequencer missed set-up at the slow corner by 0.77 ns, from its
+state register through a decoded enable to CODE, a half-cycle path from a rising to a falling edge. A second version
+missed by 0.20 ns through an OR3 on the trial lines, and by 0.32 ns from the bit latch lines through an input buffer and
+a multiplexer to CODE. The state register became flags one or two gates deep, CODE and DONE take their enables from
+falling-edge registers, DONE counts its own three periods, the comparator's clock leaf was moved one stage up the tree
+(0.82 to 0.56 ns), and the decision line was taken one stage from the latch. Set-up then closed with 0.10 ns at the slow
+corner under the same constraints.
+
+1.7 **Reset check faster than the bridges.** The logic bench looked at the outputs 1 ns after RST_N fell, which the
+0.69 ns bridges allowed, and reported ten misses once the bridges carried the routed 1.51 ns. It now waits for the
+slower bridge.
+
 ## 2 Simulation settings
 
 2.1 **Wrong comparator decisions with a relaxed time step.** Forcing trtol to 7 for the XSPICE parts with a 50 ps step
@@ -69,6 +85,9 @@ at tt, because most of TOP's capacitance sits behind the DAC switches and the VR
 direct. The comparator then decided +2 mV below VRST. The comparator bench keeps a 2.9 pF capacitor on TOP to resolve
 the comparator itself, and the shift reaches the codes as part of the converter's offset, which the transfer bench and
 the model's v_os include. Putting VRST's MIM behind a matching resistance was not tried.
+
+3.9 **Coarse time step broke decisions.** With a 50 ps step limit the comparator bench lost eight decisions at ss_cold
+and read a negative latch margin, against none at 20 ps. The bench keeps 20 ps.
 
 ## 4 DAC
 
@@ -177,6 +196,10 @@ conversions.
 7.6 **Time step in the pump bench.** With the DAC and comparator as TOP's load and a 20 ps step limit, the test-mode run
 stopped with a time step too small at an RSTTOP edge, and at 15 ps it ran. The bench keeps the 10 ps limit of its first
 version.
+
+7.7 **Zero-gap code at 0 at ff_hot.** With the decision path of the bit latches and the routed bridge delays, the
+zero-gap code at ff_hot fell from 1 to 0 and the zero_code row failed. The offset branch went from 16 to 14 units, which
+puts the zero-gap code at 2 and the 1 ns code at 240 there.
 
 ## 8 Layout
 

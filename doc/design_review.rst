@@ -57,7 +57,7 @@ covers it. A cover marked pending is listed in signoff/pending.
        is not reached, because the zero-gap offset does not follow t_LSB over
        corners closely enough (see the failure log).
      - transfer bench at ss_cold and ff_hot (rows lsb, inl, function,
-       zero_code, full_code), run 10
+       zero_code, full_code), run 14
    * - 5
      - At ss_cold the DAC switches move about 1.3 ns after the clock edge, so
        a comparator at T/2 + 0.2 ns leaves 0.45 ns to settle. d_cosim has no
@@ -74,7 +74,7 @@ covers it. A cover marked pending is listed in signoff/pending.
      - medium
      - The power bench runs the routed logic as kit cells, clock tree
        included, and sums power over VDD, VRST, VREFDAC and IREF.
-     - power bench (row power, logic share printed apart), run 10
+     - power bench (row power, logic share printed apart), run 14
    * - 7
      - The supply-ripple allowances added to 1.16 LSB at ff_hot, not 0.9, and
        seven of ten frames can see one ripple level.
@@ -93,17 +93,19 @@ covers it. A cover marked pending is listed in signoff/pending.
      - ARM is low for about 45 ns after the later edge, so a gap held at +10 ns
        reads 255 and the zero-gap code in turn.
      - medium
-     - The datasheet states the window in which codes hold their meaning. The
-       range bench at tt puts it at about -7 to +7 ns, because ARM stays low
-       for about 43 ns after the later edge.
-     - range bench (make range), at tt only
+     - The datasheet states the window in which codes hold their meaning.
+       With the decision path of entries 18 to 20 the converter re-arms 42.6
+       to 45.7 ns after the later edge, so the window is about -4.3 to +4.3
+       ns at every clock phase and about -7 to +7 ns at the best one.
+     - range bench (make range, run 12), at tt only, and the logic bench's
+       cases outside the window (run 14)
    * - 10
      - Binary legs on the diode cannot give both a 0.80 to 1.25 span and steps
        of 6.5% or less.
      - low
      - TRIM moves the diode width in equal ratio steps of 5.7%, 0.80 at 000
        to 1.18 at 111, through a thermometer decode.
-     - trim bench on the model (stretch row lsb_trimmed), run 10, and `make
+     - trim bench on the model (stretch row lsb_trimmed), run 14, and `make
        trim` on the transistors, run 11
 
 2 Findings of the second reading
@@ -132,7 +134,7 @@ Two more cases came from a second reading of the plan.
        latest settled time from the comparator bench and the clock leaf's
        latency from the flow.
      - comparator bench (rows latch_margin, comparator_errors), flow bench
-       (row flow_setup), run 10
+       (row flow_setup), run 14
    * - 12
      - CODE and DONE changed on the same clock edge, so a register clocked by
        DONE could store an old or mixed code.
@@ -143,7 +145,7 @@ Two more cases came from a second reading of the plan.
        holds until the falling edge after the next conversion's last
        decision.
      - transfer bench (row conversion_time), logic bench (CODE and DONE
-       timing, row logic_bench), run 10
+       timing, row logic_bench), run 14
 
 3 Findings on the second plan
 =============================
@@ -188,7 +190,7 @@ part by the next revision of the logic, as marked.
        comparator's clock leaf), the DAC ports are left unbuffered, and the
        comparator takes its clock from the logic's tree.
      - flow bench (rows flow_setup, flow_hold), dac_settle and comparator
-       benches with those delays, transfer bench at ss_cold, run 10
+       benches with those delays, transfer bench at ss_cold, run 14
    * - 15
      - The plan's conversions cost about 213 CPU minutes before block
        benches, extraction and faults, over CI's 120 minutes on 2 cores.
@@ -197,7 +199,7 @@ part by the next revision of the logic, as marked.
        DAC and comparator as its load, test-mode frames are 70 ns, the
        benches start sooner after reset, and CODE drives its pins without
        kit buffers.
-     - CPU sum of each bench from a whole run, in the README (run 10)
+     - CPU sum of each bench from a whole run, in the README (run 14)
    * - 16
      - With the pump's offset within 10 ps but t_LSB where it was, no K keeps
        both end codes of the sweep off the clips at every crossing.
@@ -215,7 +217,7 @@ part by the next revision of the logic, as marked.
        the conversions meanwhile.
      - `make trim` on the transistors, one transient with TEST raised and one
        with the TRIM step, each with its wait (run 11), and the logic bench's
-       TEST and TRIM cases (row logic_bench, run 10)
+       TEST and TRIM cases (row logic_bench, run 14)
 
 4 Findings on the decision path
 ===============================
@@ -242,7 +244,7 @@ it read that revision with the circuit files. Its three cases follow.
      - The registers that start a conversion load from the first
        synchroniser stage, so the first trial starts one cycle earlier. The
        transfer bench walks the input phase over a whole clock period.
-     - transfer bench (row conversion_time, worst phase of 16), run 10
+     - transfer bench (row conversion_time, worst phase of 16), run 14
    * - 19
      - A decision that settles after the bit latch's window but before the
        logic samples COMP reaches CODE and not the plate, an error of up to
@@ -251,7 +253,7 @@ it read that revision with the circuit files. Its three cases follow.
      - CODE is read from the eight bit latches, and ABOVE needs SET high and
        RESET low behind thresholds that a common-mode dip cannot pass.
      - comparator bench (row comparator_errors, decision line against plate
-       down to 1 nV), run 10
+       down to 1 nV), run 14
    * - 20
      - Behind the logic's clock tree the comparator's edge comes 0.5 to 0.7
        ns after the port CLK, so a window that closes with the port CLK shuts
@@ -261,4 +263,4 @@ it read that revision with the circuit files. Its three cases follow.
        and ABOVE closes with the comparator's own buffered clock, ahead of
        its latch reset.
      - comparator bench (rows latch_margin and trial_clearance at the three
-       corners), run 10
+       corners), run 14

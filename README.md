@@ -43,11 +43,12 @@ capacitance only, beside the schematics of the PFD, the DAC and the comparator. 
 schematic", because not every block is drawn. The logic runs in d_cosim behind bridges that carry the routed logic's
 delays at the slow corner (section 1.2), except in the power bench, which runs the routed logic as kit cells.
 
-The figures come from run 10, `.ci/run` on a clean clone of commit cd2d3cf with an empty HOME. It ended SIGNOFF FAIL
-for signoff/bristdc.toml only because the pending row of model_agreement had become stale (the row was met), and SIGNOFF
-PASS for signoff/cp_core.toml. The row was then taken out of signoff/pending, which is the only change of the sign-off's
-inputs since. The following table gives each row with its limit and its figure at each corner, the rows of the
-specification first. The mismatch rows give the range over their ten fixed-seed samples at typical.
+The figures come from run 14, `.ci/run` on a clean clone of commit 9c112cd with an empty HOME, which ended SIGNOFF OPEN
+for signoff/bristdc.toml (only the comparator offset row failed, and it stands in signoff/pending) and SIGNOFF PASS for
+signoff/cp_core.toml. Run 10, the same on commit cd2d3cf before the comparator and trim benches were shortened, gave the
+same figures except those of these two benches. The following table gives each row with its limit and its figure at
+each corner, the rows of the specification first. The mismatch rows give the range over their ten fixed-seed samples
+at typical.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -68,7 +69,7 @@ specification first. The mismatch rows give the range over their ten fixed-seed 
 | flow_setup (worst of slow and fast) | 0 ns or more | 0.101 | | | met |
 | flow_hold (worst of slow and fast) | 0 ns or more | 0.218 | | | met |
 | supply_gain (stretch) | -3 to 3 % | 0.20 | | | met |
-| lsb_trimmed (stretch, model) | 4.8 to 5.2 ps | 5.04 | 5.06 | 4.98 | met |
+| lsb_trimmed (stretch, model) | 4.8 to 5.2 ps | 5.04 | 5.09 | 4.98 | met |
 | zero_code | 1 or more | 5 | 6 | 2 | met |
 | full_code | 254 or less | 205 | 177 | 240 | met |
 | pfd_reset_pulse | 80 to 150 ps | 117.1 | 137.8 | 97.1 | met |
@@ -78,18 +79,18 @@ specification first. The mismatch rows give the range over their ten fixed-seed 
 | pump_drift | -0.1 to 0.1 LSB | -0.014 | -0.011 | 0.058 | met |
 | reset_switch | 250 ohm or less | 111 | 214 | 79 | met |
 | dac_settling | 0.25 LSB or less | 0.007 | 0.038 | 0.000 | met |
-| latch_margin | 0.1 ns or more | 0.627 | 0.136 | 0.823 | met |
+| latch_margin | 0.1 ns or more | 0.627 | 0.148 | 0.823 | met |
 | trial_clearance | 0.2 ns or more | 0.751 | 0.682 | 0.795 | met |
 | comparator_errors | 0 | 0 | 0 | 0 | met |
 | comparator_offset (mean +-3 sigma, ten samples) | -8 to 8 LSB | -17.4 to 18.3 | | | pending (section 1.7) |
 | pump_ratio_extracted (signoff/cp_core.toml) | -1 to 1 % | -0.50 | -0.84 | -0.15 | met |
 
-The planted faults were all caught in run 10: the reset-loop NMOS of the PFD drawn as standard-Vt devices
+The planted faults were all caught in run 14: the reset-loop NMOS of the PFD drawn as standard-Vt devices
 (pfd_reset_pulse, the model's t_rst), a delay-chain NMOS of the comparator at ten times its length (latch_margin), the
 result registers of sar_ctrl clocked on the wrong edge (logic_bench), and unit 1's TOP cascode gate on the wrong line
 in the layout (LVS of signoff/cp_core.toml).
 
-The 16-gap sweep gave the following codes, transistors first and model second where they differ (run 10).
+The 16-gap sweep gave the following codes, transistors first and model second where they differ (run 14).
 
 | Gap (ps) | 0 | 67 | 133 | 200 | 267 | 333 | 400 | 467 | 533 | 600 | 667 | 733 | 800 | 867 | 933 | 1000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -110,11 +111,11 @@ StrongARM dip by about 1 V before one of them recovers, so SET passes a high-thr
 low-threshold one on the way to ABOVE. The comparator bench drives the real DAC's bit 7 and checks the decision line
 against its plate down to 1 nV (section 3 of the failure log has the cases that failed first).
 
-| Figure (comparator bench, run 10) | tt | ss_cold | ff_hot |
+| Figure (comparator bench, run 14) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| latch set before the window closes at 0.4 mV (ns) | 0.627 | 0.136 | 0.823 |
+| latch set before the window closes at 0.4 mV (ns) | 0.627 | 0.148 | 0.823 |
 | ABOVE fallen before the next trial line (ns) | 0.751 | 0.682 | 0.795 |
-| decision line settled after the comparator's clock edge at 0.4 mV (ns) | -0.507 | 0.010 | -0.722 |
+| decision line settled after the comparator's clock edge at 0.4 mV (ns) | -0.507 | -0.002 | -0.723 |
 | wrong decisions, line against plate, ABOVE below VRST | 0 | 0 | 0 |
 
 The comparator bench holds a 2.9 pF capacitor on TOP. With the DAC's top plate instead, the tail's kickback moves TOP
@@ -129,7 +130,7 @@ decision, and DONE rises one period later and stays high for three. `tools/flow.
 on it (sky130hd, 320 MHz, CORNERS = slow fast with the ss_n40C_1v60 and ff_100C_1v95 Liberty, 5% derate, port buffers
 on the inputs only). The comparator's clock leaves the tree through a copy of the leaf buffer nearest its pin, and the
 bit latch lines are constrained with their latest settled time, 0.60 ns after the CLK pin (the leaf's 0.56 ns plus the
-0.01 ns of the comparator bench at ss_cold). Run 10 gave the following figures.
+0.01 ns that the comparator bench gave at ss_cold in run 10, rounded up). Run 14 gave the following figures.
 
 | Figure | Value |
 |---|---|
@@ -151,7 +152,7 @@ model/bristdc_model.sv is a real-number view of the macro around the real sar_ct
 code above. The transfer bench runs two block decks for its parameters at each corner (benches/model_pump.sp: the PFD,
 the extracted pump, the DAC and comparator through eight frames; benches/model_comp.sp: a slow ramp of TOP with the
 MSB trial's plates up), writes them to build/model/params_CORNER.txt, runs the model at its own 16 gaps and prints the
-largest code difference. Run 10 gave the following parameters.
+largest code difference. Run 14 gave the following parameters.
 
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
@@ -172,7 +173,8 @@ q_short stands for the zero-gap frame's deficit of about 4 fC and is not a physi
 transistors within one code at every gap and corner, with misses both ways, and a transistor code carries about one
 code of numerical uncertainty at reltol 1e-3.
 
-`make linearity CORNER=...` runs the model at 1,024 gaps from 0 to 1.28 ns. With the parameters of run 10 (run 13) it
+`make linearity CORNER=...` runs the model at 1,024 gaps from 0 to 1.28 ns. With the parameters of run 10, the same as
+run 14's, (run 13) it
 gave the following figures. The INL is taken against a least-squares line through the code transitions, and it grows at
 ss_cold from the short-pulse charge, which the 16 gaps sample only at 67 ps intervals.
 
@@ -186,19 +188,20 @@ ss_cold from the short-pulse charge, which the 16 gaps sample only at 67 ps inte
 
 ### 1.4 Trim
 
-The trim bench runs the tester's procedure on the model at each corner, with the pump current at every TRIM code and in
-test mode from benches/trim_icp.sp (the pump core with its real TOP load): TEST raised, 1 us wait, five gate pulses from
+The trim bench runs the tester's procedure on the model at each corner: TEST raised, 1 us wait, five gate pulses from
 3.2 to 16 ns at a 100 ns REF period, the slope fit, the TRIM code that brings the predicted t_LSB nearest 5.0 ps, then
-TRIM set, 1 us wait and five normal conversions. `make trim CORNER=...` runs the same procedure on the transistors as two
-transients with TEST and TRIM changed inside them (run 11, at tt and ff_hot on the working tree of commit 7317b38 with
-an offset branch of 16 units, which moves every code by 2 and no slope).
+TRIM set, 1 us wait and five normal conversions. The model takes the pump current at every TRIM code and in test mode,
+TOP's capacitance and the LSB on TOP from benches/trim_icp.sp (the pump core with its real TOP load) at that corner. The
+procedure uses slopes only, so the model's offsets are left at zero in this bench. `make trim CORNER=...` runs the same
+procedure on the transistors as two transients with TEST and TRIM changed inside them (run 11, at tt and ff_hot on the
+working tree of commit 7317b38 with an offset branch of 16 units, which moves every code by 2 and no slope).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| t_LSB at default trim, transistors (run 10) | 5.02 | 5.90 | 4.22 |
-| test-mode t_LSB, model (run 10) | 80.81 | 95.52 | 67.51 |
+| t_LSB at default trim, transistors (run 14) | 5.02 | 5.90 | 4.22 |
+| test-mode t_LSB, model (run 14) | 80.60 | 95.52 | 67.65 |
 | TRIM chosen, model | 100 | 001 | 111 |
-| t_LSB after trim, model (run 10) | 5.04 | 5.06 | 4.98 |
+| t_LSB after trim, model (run 14) | 5.04 | 5.09 | 4.98 |
 | TRIM chosen, transistors (run 11) | 100 | not run | 111 |
 | t_LSB after trim, transistors (run 11) | 5.04 | not run | 4.98 |
 
@@ -247,7 +250,7 @@ These misses stand in signoff/pending under crossings.
 ### 1.7 Comparator offset and the window after trim
 
 The comparator's input offset was measured over ten fixed-seed mismatch samples at tt by slowly ramping TOP across VRST
-(run 10). Its mean is +0.5 LSB and its sigma 6.0 LSB, so mean +-3 sigma spans -17.4 to +18.3 LSB against the +-8 LSB
+(run 14). Its mean is +0.5 LSB and its sigma 6.0 LSB, so mean +-3 sigma spans -17.4 to +18.3 LSB against the +-8 LSB
 that the row allows. Four resizing attempts did not meet the row without losing the comparator's timing at ss_cold
 (failure log, entry 3.5). The row stands in signoff/pending.
 
@@ -293,7 +296,8 @@ The tests of the project's measurement code and the whole sign-off, as CI runs t
 and `make signoff` runs only the converter's sign-off. Outside CI, `make trim CORNER=...` runs the trim procedure on the
 transistors, `make linearity CORNER=...` the model's full sweep with the parameters that the transfer bench wrote,
 `make range` the gaps outside the sweep, and `make crossings` the crossed corners. `make plots RUN=...` draws the
-datasheet's plots from a whole sign-off run, the linearity sweep at tt and the trim runs. It needs a Python with
+datasheet's plots from a whole sign-off run, the linearity sweep at tt and the trim runs; those in doc/ come from runs
+14, 13 and 11. It needs a Python with
 matplotlib (`PLOT_PYTHON=...`), which CI does not install because it draws no plot. `signoff` judges every row of
 signoff/bristdc.toml and signoff/cp_core.toml and ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in signoff/pending.
@@ -318,33 +322,33 @@ The design is organised as follows.
 
 ## 4 Run time
 
-Run 10, the whole of `.ci/run` on a clean clone of commit cd2d3cf with an empty HOME, took 15,564 CPU seconds (259.4
-CPU minutes) and 40.4 minutes of wall time on 8 cores, with a 12-minute range run on one more core beside it. That is
-over the plan's 200 CPU minutes, and a machine with 2 cores would need about 130 minutes, over CI's 120. The following
-table gives each bench's share, as the wall time of its runs added up. Each run is one single-thread ngspice process,
-and no more runs than cores were under way, so these are close to CPU time.
+Run 14, the whole of `.ci/run` on a clean clone of commit 9c112cd with an empty HOME and nothing else on the machine,
+took 11,512.5 CPU seconds (191.9 CPU minutes) and 29.8 minutes of wall time on 8 cores. That is within the plan's 200
+CPU minutes, so a machine with 2 cores needs about 100 minutes of CI's 120. Run 10, on the commit before the comparator
+bench went to five cycles a case and the trim bench to the pump deck alone, took 259.4 CPU minutes and 40.4 minutes
+with a range run beside it; the two benches account for about 15 CPU minutes of the difference, and the rest was not
+traced. The following table gives each bench's share in run 14, as the wall time of its runs added up. Each run is one
+single-thread ngspice process, and no more runs than cores were under way, so these are close to CPU time.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| ripple | 3 | 4,323 |
-| transfer (block decks and the transistor sweep) | 3 | 3,167 |
-| pump (three corners and ten mismatch samples) | 13 | 2,816 |
-| testmode | 3 | 1,666 |
-| trim (block decks, pump currents and the model) | 3 | 860 |
-| faults of both configurations | | 917 |
-| power (routed logic as kit cells) | 1 | 547 |
-| supply | 1 | 498 |
-| pump row of signoff/cp_core.toml | 3 | 455 |
-| comparator, dac_settle, pfd, noise | 10 | 900 |
-| comp_offset (ten mismatch samples) | 10 | 311 |
-| flow | 1 | 113 |
+| ripple | 3 | 3,175 |
+| transfer (block decks and the transistor sweep) | 3 | 2,314 |
+| pump (three corners and ten mismatch samples) | 13 | 1,963 |
+| testmode | 3 | 1,201 |
+| faults of both configurations | | 653 |
+| power (routed logic as kit cells) | 1 | 422 |
+| pump row of signoff/cp_core.toml | 3 | 421 |
+| supply | 1 | 375 |
+| comparator, dac_settle, pfd, noise | 10 | 565 |
+| comp_offset (ten mismatch samples) | 10 | 288 |
+| trim (pump deck and the model) | 3 | 274 |
+| flow | 1 | 90 |
 
-The stock flow also runs once in the build, for the power bench's netlist (about 150 CPU seconds). Against run 8 of the
-last revision (180.1 CPU minutes) the decision path added about a fifth to every whole-converter deck (the eight bit
-latches hold about 200 transistors), and the model's block decks, the trim bench, the gate-level power run, the flow and
-the two new faults added the rest. The overrun stands as an open item in signoff/pending (cpu_budget), with the
-measures not yet taken: a shorter pump deck for the mismatch samples, the trim bench without its own model decks, and
-shorter block decks for the model.
+The stock flow also runs once in the build, for the power bench's netlist (about 120 CPU seconds). Against run 8 of the
+last revision (180.1 CPU minutes) the decision path added to every whole-converter deck (the eight bit latches hold
+about 200 transistors), and the model's block decks, the trim bench, the gate-level power run, the flow and the two new
+faults added the rest.
 
 Every figure that the project computes itself (fits, INL, ratios, shifts, offsets, the noise integration, the block
 decks' direct figures and the model's parameter fits) is computed in Tcl and tested on the logs in tests/cases. The decks
@@ -353,6 +357,5 @@ a TOP step.
 
 ## 5 Open items
 
-The comparator offset row is not met (section 1.7), the crossed corners of the previous revision have misses and were
-not run again (section 1.6), and the whole sign-off exceeds its CPU budget (section 4). Each stands in signoff/pending,
-which CI prints.
+The comparator offset row is not met (section 1.7), and the crossed corners of the previous revision have misses and
+were not run again (section 1.6). Each stands in signoff/pending, which CI prints.

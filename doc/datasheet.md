@@ -70,4 +70,141 @@ The characteristics below hold over the following conditions, which the sign-off
 | VREFDAC | | 0.50 | | V |
 | VRST | | 1.20 | | V |
 
-XX_SECTIONS
+## 4 Electrical characteristics
+
+The following table gives each characteristic at the three sign-off corners: typical (tt, 1.80 V, 27 C), slow and cold
+(ss_cold: ss, 1.71 V, -40 C, resistors and MIM high) and fast and hot (ff_hot: ff, 1.89 V, 85 C, resistors and MIM
+low). Minimum and maximum are taken over these corners. Every figure comes from run 14 of the README (`.ci/run` on a
+clean clone), at default trim, from the transistor circuit with the pump core extracted from its layout and the other
+blocks as schematics, unless the table says otherwise. Mismatch figures are over ten fixed-seed samples at tt.
+
+| Parameter | Min | tt | Max | Unit | Limit |
+|---|---|---|---|---|---|
+| LSB (t_LSB), best-fit line of 16 gaps | 4.22 | 5.02 | 5.90 | ps | 4.0 to 6.5 |
+| Code at zero gap | 2 | 5 | 6 | | 1 or more |
+| Code at 1 ns | 177 | 205 | 240 | | 254 or less |
+| INL at 16 gaps from 0 to 1 ns | 0.82 | 0.83 | 1.37 | LSB | 2 or less |
+| Least code step between neighbouring gaps (67 ps) | 11 | 13 | 15 | codes | 1 or more |
+| Conversion time, later edge to DONE, worst of 16 clock phases | 37.58 | 37.60 | 37.62 | ns | 40 or less |
+| Code shift under 50 mVpp, 93 MHz ripple on VDD | -0.3 | 0.4 | 0.6 | LSB | -1 to 1 |
+| Gain change from 1.71 to 1.89 V (tt only) | | 0.20 | | % | -3 to 3 |
+| Input-referred time noise, estimate from .noise (tt only) | | 1.54 | | ps rms | 2 or less |
+| 16 x test-mode gain against normal gain | -1.00 | -0.62 | -0.40 | % | -3 to 3 |
+| 16 x test-mode gain against normal gain, pump core, mismatch | -1.22 | | 0.27 | % | -3 to 3 |
+| Comparator input offset, mean +-3 sigma, mismatch | -17.4 | | 18.3 | LSB | -8 to 8 (not met) |
+| PFD reset pulse | 97.1 | 117.1 | 137.8 | ps | 80 to 150 |
+| Pump offset at zero UP width | -1.78 | 0.55 | 0.55 | ps | -5 to 5 |
+| TOP reset switch | 79 | 111 | 214 | ohm | 250 or less |
+
+The time noise is an estimate: ngspice has no periodic noise analysis, so the pump over a 1 ns window (0.53 ps), the
+reset noise held on TOP (0.23 ps) and the comparator's input pair over its 31 ps integration window (1.43 ps) are each a
+.noise run at a fixed bias.
+
+![Transfer and INL at the three corners](transfer.png)
+
+The real-number model (model/bristdc_model.sv) takes its parameters from block decks at each corner and agrees with the
+transistors within one code at all 16 gaps at every corner. Over 1,024 gaps from 0 to 1.28 ns (run 13 of the README,
+parameters of run 10) it gives the following full-scale figures. The model's INL grows at ss_cold from the extra charge
+of pulses shorter than about 300 ps.
+
+| Parameter (model) | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| DNL, largest | 0.25 | 0.15 | 0.18 | LSB |
+| INL, largest, over every code | 1.43 | 2.11 | 0.72 | LSB |
+| Missing codes | 0 | 0 | 0 | |
+
+![DNL and INL of the model at tt](linearity_model_tt.png)
+
+## 5 Conversion timing
+
+A conversion starts at the later of the two input edges. The PFD sets EVT about 0.3 to 0.45 ns after it, the logic
+synchronises EVT on the next rising CLK edge and raises TRIAL7 on the one after, and one more trial line rises on each
+rising edge. The comparator decides each trial from its own delayed falling edge, and the bit latch releases a rejected
+plate about half a nanosecond later. CODE is loaded from the bit latches on the falling edge after the eighth decision,
+DONE rises one CLK period later and stays high for three periods, and CODE holds until the falling edge after the next
+conversion's last decision. RSTTOP closes and every plate returns to VSS on the rising edge between the two, and the
+converter re-arms three periods later.
+
+| Step | Time | Unit |
+|---|---|---|
+| later edge to DONE, worst over the clock phase | 37.62 | ns |
+| CODE valid before DONE rises | 3.1 | ns |
+| DONE high | 9.4 | ns |
+| later edge to the next input edge that is seen | 42.6 to 45.7 | ns |
+
+Every delay of the logic in these figures is the routed design's at the slow corner (ss, -40 C, 1.60 V): 1.51 ns from
+the CLK pin to the trial lines, 2.13 ns to RSTTOP and 0.56 ns to the comparator's clock.
+
+## 6 Valid input window
+
+Gaps from 0 to 1 ns stay on scale at every corner with 2 or more codes of margin at each end at default trim. Gaps below
+zero read the zero-gap code and gaps beyond full scale read 255. Because the converter is armed again 42.6 to 45.7 ns
+after the later edge, the next frame's earlier edge must come after that, which holds for gaps from about -4.3 to +4.3
+ns at every clock phase of a 20 MHz REF and out to about -7 and +7 ns at the most favourable phase. At -8, -7, +8 and
++10 ns a 20 MHz frame loses every other edge at tt (run 12 of the README).
+
+After trim, 1 ns spans 192 to 208 codes. With the comparator's offset spread over ten mismatch samples (-17.4 to +18.3
+LSB) and a zero-gap code of 5 at tt, the codes of gaps up to about 60 ps can reach 0 and 255 can be reached near 1.15
+ns, so the window in which every part codes without clipping is about 0.06 to 1.0 ns at tt.
+
+## 7 Test mode and trim
+
+TEST high sends 15 of the pump's 16 units to a dump node, so TOP receives 1/16 of I_CP. TRIM[2:0] sets I_CP in equal
+ratio steps of about 5.7%, from 0.80 of the default t_LSB at 000 through 1.0 at 100 to 1.18 at 111. A change of TEST
+or TRIM needs 1 us to settle, and conversions in that time must be discarded.
+
+The tester's procedure is as follows:
+
+1. With TRIM at 100, raise TEST and wait 1 us.
+2. Apply five or more gate pulses from 3.2 to 16 ns at a REF period of 100 ns, and fit the code against the pulse width.
+3. Divide the test-mode t_LSB by 16, and choose the TRIM code whose ratio brings it nearest 5.0 ps.
+4. Lower TEST, set that TRIM code and wait 1 us before the first conversion that counts.
+
+The following table gives the procedure on the model at each corner (run 14 of the README), with the pump current at
+every code from the pump core at that corner, and on the transistors at tt and ff_hot (run 11).
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| t_LSB at default trim (transistors) | 5.02 | 5.90 | 4.22 | ps |
+| TRIM chosen (model) | 100 | 001 | 111 | |
+| t_LSB after trim (model) | 5.04 | 5.09 | 4.98 | ps |
+| TRIM chosen (transistors) | 100 | not run | 111 | |
+| t_LSB after trim (transistors) | 5.04 | not run | 4.98 | ps |
+
+![LSB before and after trim](trim.png)
+
+## 8 Power
+
+The power is the average over four 20 MS/s frames at a 500 ps gap, summed over VDD, VRST, VREFDAC and IREF, at tt, with
+the logic as the kit cells of its routed netlist, clock tree included (run 14 of the README).
+
+| Supply | Power | Unit |
+|---|---|---|
+| VDD, analog blocks and output buffers | 0.31 | mW |
+| VDD, logic | 0.55 | mW |
+| VRST | 0.019 | mW |
+| VREFDAC | 0.016 | mW |
+| IREF | 0.016 | mW |
+| Total | 0.92 | mW |
+
+## 9 Supply ripple
+
+With a 50 mVpp square ripple of 93 MHz and 1 ns edges on VDD, the mean code of ten conversions of a 500 ps gap at each
+of two ripple phases half a period apart moves from the quiet code by the following amounts (run 14 of the README).
+
+| Ripple phase | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| a | 0.4 | 0.6 | 0.1 | LSB |
+| b | 0.3 | 0.0 | -0.3 | LSB |
+
+![Code shift under ripple](ripple.png)
+
+## 10 Layout
+
+The pump core (cp_core) is drawn in Magic from the kit's device generators and measures 95.1 x 274.1 um. The sixteen unit
+source devices form a common-centroid array of 4 x 4 with unit 1, which carries the test-mode gain, at a centre
+position, inside a ring of dummies and a substrate guard ring. It is clean in Magic's and KLayout's DRC and matches its
+schematic in netgen's LVS, and every converter figure above uses its extracted capacitance. The PFD, the DAC with its bit
+latches, the comparator and the logic are not drawn yet.
+
+![cp_core layout](cp_core_layout.png)

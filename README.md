@@ -98,7 +98,7 @@ The 16-gap sweep gave the following codes, transistors first and model second wh
 | ss_cold | 6 | 18/19 | 31 | 42 | 53 | 64/65 | 75/76 | 87 | 98 | 109 | 120 | 132 | 143 | 154 | 165 | 177/176 |
 | ff_hot | 2 | 19 | 35 | 50 | 66 | 81/82 | 97 | 113 | 129 | 145/144 | 160 | 176 | 192/191 | 208/207 | 224/223 | 240/239 |
 
-At ss_cold the first step is 12 codes against 11.3 on average, because pulses shorter than about 300 ps deliver more
+At ss_cold the first step is 12 codes against 11.4 on average, because pulses shorter than about 300 ps deliver more
 charge per picosecond than long ones. This sets the INL of 1.37 LSB there. Rows marked pending stand in signoff/pending
 with their reason, and CI prints that list.
 
@@ -324,7 +324,10 @@ The design is organised as follows.
 
 Run 14, the whole of `.ci/run` on a clean clone of commit 9c112cd with an empty HOME and nothing else on the machine,
 took 11,512.5 CPU seconds (191.9 CPU minutes) and 29.8 minutes of wall time on 8 cores. That is within the plan's 200
-CPU minutes, so a machine with 2 cores needs about 100 minutes of CI's 120. Run 10, on the commit before the comparator
+CPU minutes, so a machine with 2 cores needs about 100 minutes of CI's 120. Run 15, the same on commit d5416a8, whose
+changes from 9c112cd are the documents and signoff/pending, gave the same figures and verdicts (SIGNOFF OPEN for
+signoff/bristdc.toml, SIGNOFF PASS for signoff/cp_core.toml) in 9,820.5 CPU seconds (163.7 CPU minutes) and 25.0
+minutes. Run 10, on the commit before the comparator
 bench went to five cycles a case and the trim bench to the pump deck alone, took 259.4 CPU minutes and 40.4 minutes
 with a range run beside it; the two benches account for about 15 CPU minutes of the difference, and the rest was not
 traced. The following table gives each bench's share in run 14, as the wall time of its runs added up. Each run is one

@@ -9,30 +9,11 @@
 # error.
 
 source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 proc fail {message} {
     puts stderr "testmode.tcl: $message"
     exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# deck text with every ".include $ROOT/..." inlined and $ROOT replaced
-proc expand {text root} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> path]} {
-            lappend lines [expand [read_text [file join $root $path]] $root]
-        } else {
-            lappend lines [string map [list {$ROOT} $root] $line]
-        }
-    }
-    return [join $lines \n]
 }
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -41,7 +22,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 set root [pwd]
-set template [read_text [file join $root benches testmode.sp]]
+set template [deck::read_text [file join $root benches testmode.sp]]
 foreach pattern {{^\.param test_mode = 0$} {^\.tran 50p 300n$}} {
     if {![regexp -line $pattern $template]} {
         fail "benches/testmode.sp has no line matching $pattern"
@@ -51,7 +32,7 @@ foreach pattern {{^\.param test_mode = 0$} {^\.tran 50p 300n$}} {
 # normal mode ends after its fourth conversion at 20 MHz
 set mode_records {}
 foreach mode {normal test} level {0 1} stop {220n 300n} {
-    set lines [split [expand $template $root] \n]
+    set lines [split [deck::expand $template $root] \n]
     set deck [join [concat \
         [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \
         [lrange $lines 1 end]] \n]
@@ -73,7 +54,7 @@ foreach mode {normal test} level {0 1} stop {220n 300n} {
     if {$failed} {
         fail "ngspice failed in $mode mode: $message (see $log)"
     }
-    set text [read_text $log]
+    set text [deck::read_text $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {meas.*failed|error} $line]} {
             fail "$mode mode: [string trim $line] (see $log)"

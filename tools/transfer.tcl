@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval transfer {
     # design values that no block deck measures; the logic's delays are those
@@ -354,37 +355,9 @@ proc transfer::fail {message} {
     exit 1
 }
 
-proc transfer::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc transfer::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# deck with its $ROOT includes inlined and the corner's header and netlist
-# after the title line
-proc transfer::expand {text root} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> path]} {
-            lappend lines [expand [read_text [file join $root $path]] $root]
-        } else {
-            lappend lines [string map [list {$ROOT} $root] $line]
-        }
-    }
-    return [join $lines \n]
-}
-
 proc transfer::deck {source root header netlist} {
-    set lines [split [expand [read_text [file join $root $source]] $root] \n]
-    return [join [concat [list [lindex $lines 0] ".include $header" ".include $netlist"] \
-        [lrange $lines 1 end]] \n]\n
+    return [deck::with_netlist [deck::expand [deck::read_text [file join $root $source]] $root] \
+        $header $netlist]
 }
 
 # one ngspice run in the run folder, timed in seconds
@@ -403,7 +376,7 @@ proc transfer::run_deck {folder name} {
 
 proc transfer::checked_log {folder name} {
     set path [file join $folder $name.log]
-    set text [read_text $path]
+    set text [deck::read_text $path]
     foreach line [split $text \n] {
         if {[regexp -nocase {meas.*failed|error} $line]} {
             fail "$name: [string trim $line] (see $path)"
@@ -433,10 +406,10 @@ proc transfer::main {} {
     # decks
     foreach {name source} {transfer benches/transfer.sp model_pump benches/model_pump.sp
                            model_comp benches/model_comp.sp} {
-        write_text [file join $folder $name.sp] \
+        deck::write_text [file join $folder $name.sp] \
             [deck $source $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
     }
-    write_text [file join $folder .spiceinit] "set num_threads=1\n"
+    deck::write_text [file join $folder .spiceinit] "set num_threads=1\n"
 
     # block decks first, because they fail soonest
     set started [clock milliseconds]
@@ -455,7 +428,7 @@ proc transfer::main {} {
         fail $message
     }
     set params [file join $folder params_$corner.txt]
-    write_text $params $text
+    deck::write_text $params $text
     file mkdir [file join build model]
     file copy -force $params [file join build model params_$corner.txt]
 
@@ -469,7 +442,7 @@ proc transfer::main {} {
     if {[catch {exec vvp -n $binary +params=$params > $model_log 2>@1} message]} {
         fail "vvp failed: $message (see $model_log)"
     }
-    set model_text [read_text $model_log]
+    set model_text [deck::read_text $model_log]
     if {![regexp -line {^conversions=16$} $model_text]} {
         fail "the model sweep did not finish (see $model_log)"
     }
@@ -490,7 +463,7 @@ proc transfer::main {} {
         lassign $row gap circuit_code model_code
         lappend table [format "%8.1f %10d %6d" $gap $circuit_code $model_code]
     }
-    write_text [file join $folder transfer_codes.txt] [join $table \n]\n
+    deck::write_text [file join $folder transfer_codes.txt] [join $table \n]\n
     puts "codes at $corner"
     foreach line $table {
         puts "  $line"

@@ -6,6 +6,7 @@
 # and the mismatch sample.
 
 source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 set target_lsb_ps 5.0
 set test_scale    16
@@ -14,36 +15,6 @@ set default_code  4
 proc fail {message} {
     puts stderr "trim.tcl: $message"
     exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-# deck text with every ".include $ROOT/..." inlined and $ROOT replaced; the
-# blocks themselves come from SIGNOFF_NETLIST
-proc expand {text root} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.include\s+\$ROOT/cells/(pfd|cp_core|cdac|comparator)\.spice} $line]} {
-            continue
-        }
-        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> path]} {
-            lappend lines [expand [read_text [file join $root $path]] $root]
-        } else {
-            lappend lines [string map [list {$ROOT} $root] $line]
-        }
-    }
-    return [join $lines \n]
 }
 
 # one ngspice run in SIGNOFF_DIR; returns its log
@@ -55,8 +26,8 @@ proc simulate {name deck} {
         [lrange $lines 1 end]] \n]
     set path [file join $env(SIGNOFF_DIR) $name.sp]
     set log [file join $env(SIGNOFF_DIR) $name.log]
-    write_text $path $deck
-    write_text [file join $env(SIGNOFF_DIR) .spiceinit] "set num_threads=1"
+    deck::write_text $path $deck\n
+    deck::write_text [file join $env(SIGNOFF_DIR) .spiceinit] "set num_threads=1\n"
 
     cd $env(SIGNOFF_DIR)
     set failed [catch {exec ngspice -b $path > $log 2>@1} message]
@@ -64,7 +35,7 @@ proc simulate {name deck} {
     if {$failed} {
         fail "ngspice failed in $name: $message (see $log)"
     }
-    set text [read_text $log]
+    set text [deck::read_text $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {meas.*failed|error} $line]} {
             fail "$name: [string trim $line] (see $log)"
@@ -76,7 +47,7 @@ proc simulate {name deck} {
 # trim deck with its settings for one run
 proc trim_deck {test_step trim_code stop} {
     global root
-    set deck [expand [read_text [file join $root benches trim.sp]] $root]
+    set deck [deck::expand [deck::read_text [file join $root benches trim.sp]] $root 1]
     foreach {pattern line} [list \
             {^\.param test_step = 1$} ".param test_step = $test_step" \
             {^\.param trim_code = 4$} ".param trim_code = $trim_code" \
@@ -122,7 +93,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set root [pwd]
 
 # I_CP at each code
-set text [simulate trim_icp [expand [read_text [file join $root benches trim_icp.sp]] $root]]
+set text [simulate trim_icp [deck::expand [deck::read_text [file join $root benches trim_icp.sp]] $root 1]]
 if {[catch {trim_currents $text} currents]} {
     fail "trim_icp: $currents"
 }
@@ -152,4 +123,4 @@ set summary {}
 dict for {name value} $figures {
     lappend summary [format "%-16s = %.6g" $name $value]
 }
-write_text [file join $env(SIGNOFF_DIR) trim.txt] [join $summary \n]
+deck::write_text [file join $env(SIGNOFF_DIR) trim.txt] [join $summary \n]\n

@@ -46,13 +46,10 @@ proc trim_model::fitted_lsb {text expected} {
 }
 
 # deck with the corner's header and netlist after its title; the blocks come
-# from the netlist, so the deck's own includes of cells/ are dropped
+# from the netlist, so the deck's own includes of them are dropped
 proc trim_model::deck {source root header netlist} {
-    set text [transfer::read_text [file join $root $source]]
-    set text [regsub -all -line {^\.include\s+\$ROOT/cells/\S+\s*$} $text {}]
-    set lines [split [transfer::expand $text $root] \n]
-    return [join [concat [list [lindex $lines 0] ".include $header" ".include $netlist"] \
-        [lrange $lines 1 end]] \n]\n
+    return [deck::with_netlist [deck::expand [deck::read_text [file join $root $source]] $root 1] \
+        $header $netlist]
 }
 
 # model parameters: the measured slopes, offsets at zero, delays at tt
@@ -81,7 +78,7 @@ proc trim_model::run_model {folder binary params arguments} {
     if {[catch {exec vvp -n $binary +params=$params {*}[lrange $arguments 1 end] > $log 2>@1} message]} {
         transfer::fail "vvp failed: $message (see $log)"
     }
-    return [transfer::read_text $log]
+    return [deck::read_text $log]
 }
 
 proc trim_model::main {} {
@@ -102,9 +99,9 @@ proc trim_model::main {} {
     if {![file readable benches/trim_icp.sp]} {
         transfer::fail "no benches/trim_icp.sp; run from the project root"
     }
-    transfer::write_text [file join $folder trim_icp.sp] \
+    deck::write_text [file join $folder trim_icp.sp] \
         [deck benches/trim_icp.sp $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    transfer::write_text [file join $folder .spiceinit] "set num_threads=1\n"
+    deck::write_text [file join $folder .spiceinit] "set num_threads=1\n"
     transfer::run_deck $folder trim_icp
 
     # parameters
@@ -119,7 +116,7 @@ proc trim_model::main {} {
         transfer::fail $message
     }
     set params [file join $folder params_trim_$corner.txt]
-    transfer::write_text $params \
+    deck::write_text $params \
         "# written by tools/trim_model.tcl: pump currents, test_ratio, c_u and c_par from\n# benches/trim_icp.sp; offsets zero and delays from the transfer bench at tt\n$parameter_text"
 
     # model

@@ -314,7 +314,7 @@ The design is organised as follows.
 | flow/ | the stock flow's configuration, constraints and clock-leaf hook for sar_ctrl |
 | layout/ | the Magic script of the pump core and the script that draws its picture |
 | benches/ | plain ngspice decks, one a figure group, the model's block decks, the shared fixture, and the SystemVerilog benches of the model |
-| tools/ | the command benches (transfer, testmode, logic, flow, trim), the figures that the project computes itself, the synthesis to kit cells and the plot script |
+| tools/ | the command benches (transfer, testmode, logic, flow, trim) and their shared deck expansion, the figures that the project computes itself, the synthesis to kit cells and the plot script |
 | tests/ | tests of those figures on the logs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the locked limits, the configurations of the converter and the pump core, and the pending list |
 | corners/ | the configuration of the crossed corners, run by `make crossings` |
@@ -327,6 +327,8 @@ took 11,512.5 CPU seconds (191.9 CPU minutes) and 29.8 minutes of wall time on 8
 CPU minutes, so a machine with 2 cores needs about 100 minutes of CI's 120. Run 15, the same on commit d5416a8, whose
 changes from 9c112cd are the documents and signoff/pending, gave the same figures and verdicts (SIGNOFF OPEN for
 signoff/bristdc.toml, SIGNOFF PASS for signoff/cp_core.toml) in 9,820.5 CPU seconds (163.7 CPU minutes) and 25.0
+minutes. Run 16, the last whole run, the same on commit 9a39cc6, which gives the command benches one shared deck
+expansion (tools/deck.tcl), gave the same figures and verdicts in 10,502.4 CPU seconds (175.0 CPU minutes) and 27.8
 minutes. Run 10, on the commit before the comparator
 bench went to five cycles a case and the trim bench to the pump deck alone, took 259.4 CPU minutes and 40.4 minutes
 with a range run beside it; the two benches account for about 15 CPU minutes of the difference, and the rest was not

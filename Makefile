@@ -8,7 +8,7 @@ BUILD   := build
 
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 
-.PHONY: all rtl cells layout layout-png test logic flow linearity trim
+.PHONY: all rtl cells layout layout-png test logic flow linearity trim trim-model
 .PHONY: transfer range crossings plots signoff ci clean
 
 all: rtl cells layout
@@ -75,7 +75,12 @@ range: rtl cells layout
 	$(SIGNOFF) sim $(CONFIG) range --corner $(CORNER)
 	@grep '^range_code' $(BUILD)/signoff/bristdc.sim.range/spec/range/$(CORNER)/run.log
 
-# tester's trim procedure on the transistors at one corner, outside CI
+# tester's trim procedure on the model at one corner, outside CI
+trim-model: rtl layout
+	$(SIGNOFF) sim $(CONFIG) trim_model --corner $(CORNER)
+
+# tester's trim procedure on the transistors at one corner with its waits,
+# outside CI
 trim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) trim_transistors --corner $(CORNER) --out $(BUILD)/trim/run_$(CORNER)
 	cp $(BUILD)/trim/run_$(CORNER)/spec/trim_transistors/$(CORNER)/trim.txt $(BUILD)/trim/$(CORNER).txt
@@ -100,13 +105,13 @@ ci: rtl cells layout
 	cat signoff/pending; \
 	exit $$status
 
-# datasheet plots from a whole sign-off run, the model's sweep and the trim
-# runs; the plotting Python needs matplotlib, which CI does not install
+# datasheet plots from a whole sign-off run and the model's sweep at tt; the
+# plotting Python needs matplotlib, which CI does not install
 PLOT_PYTHON ?= python3
 RUN         ?= $(BUILD)/signoff/bristdc
 
 plots:
-	$(PLOT_PYTHON) tools/plots.py $(RUN) $(BUILD)/model $(BUILD)/trim doc
+	$(PLOT_PYTHON) tools/plots.py $(RUN) $(BUILD)/model doc
 
 clean:
 	rm -rf $(BUILD)

@@ -20,11 +20,20 @@ rvrst    vrst_source vrst 50
 * ----------------------------------------------------------------------------
 * Static controls
 * ----------------------------------------------------------------------------
-vhigh   high 0 {vdd}
 rtest   test_source test 1k
-rtrim2  high trim2 1k
-rtrim1  0    trim1 1k
-rtrim0  0    trim0 1k
+
+* TRIM pins, 100 unless the bench sets another code
+.param trim_code = 4
+.param trim2     = {trim_code >= 4 ? 1 : 0}
+.param trim1     = {trim_code - 4 * trim2 >= 2 ? 1 : 0}
+.param trim0     = {trim_code - 4 * trim2 - 2 * trim1}
+vtrim2  trim2_source 0 {trim2 * vdd}
+vtrim1  trim1_source 0 {trim1 * vdd}
+vtrim0  trim0_source 0 {trim0 * vdd}
+rtrim2  trim2_source trim2 1k
+rtrim1  trim1_source trim1 1k
+rtrim0  trim0_source trim0 1k
+
 * ARM first rises 15 ns after RST_N releases (20.2 ns at ss_cold). Benches
 * place their first input edge at 24.375 ns or later and move it only by whole
 * clock periods, because the DONE time depends on its phase against CLK.

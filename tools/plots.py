@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # plots.py    generates the datasheet plots in doc/
 # ----------------------------------------------------------------------------
-# usage: python plots.py RUN_FOLDER MODEL_FOLDER TRIM_FOLDER OUT_FOLDER
-# RUN_FOLDER is a whole sign-off run (build/signoff/bristdc), MODEL_FOLDER
-# holds the model's linearity sweep at tt (build/model) and TRIM_FOLDER the
-# results of `make trim` (build/trim). Any missing input stops the script.
+# usage: python plots.py RUN_FOLDER MODEL_FOLDER OUT_FOLDER
+# RUN_FOLDER is a whole sign-off run (build/signoff/bristdc) and MODEL_FOLDER
+# holds the model's linearity sweep at tt (build/model). Any missing input
+# stops the script.
 import os
 import re
 import sys
@@ -125,43 +125,51 @@ def ripple(run, out):
 
 
 # ----------------------------------------------------------------------------
-# t_LSB before and after trim
+# Transfer at the TRIM code that the tester's procedure sets
 # ----------------------------------------------------------------------------
-def trim(run, trim_folder, out):
-    fig, axis = plt.subplots(figsize=(6.4, 3.6))
+def trim(run, out):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0),
+                                      gridspec_kw={"height_ratios": [2, 1]})
     positions = range(len(CORNERS))
-    before, model, transistors = [], [], []
+    before, after = [], []
     for corner in CORNERS:
+        folder = os.path.join(run, "spec", "trim", corner)
+        path = os.path.join(folder, "trim_codes.txt")
+        rows = [line.split() for line in read(path).splitlines()[1:] if line.strip()]
+        points = sorted((float(gap), int(code)) for gap, code, _ in rows)
+        summary = os.path.join(folder, "trim.txt")
+        code = int(figure(read(summary), "trim_code", summary))
+        top.plot([gap for gap, _ in points], [code for _, code in points], "o-", ms=3,
+                 color=COLOURS[corner], label=f"{corner}, TRIM {code:03b}")
+
         path = os.path.join(run, "spec", "transfer", corner, "command.log")
         before.append(figure(read(path), "lsb_ps", path))
-        path = os.path.join(run, "spec", "trim", corner, "command.log")
-        model.append(figure(read(path), "lsb_trimmed_ps", path))
-        path = os.path.join(trim_folder, f"{corner}.txt")
-        transistors.append(figure(read(path), "lsb_trimmed_ps", path) if os.path.isfile(path) else None)
-    axis.plot(positions, before, "o", color="grey", label="default trim (transistors)")
-    axis.plot(positions, model, "s", color=COLOURS["tt"], label="after trim (model)")
-    shown = [(p, v) for p, v in zip(positions, transistors) if v is not None]
-    if shown:
-        axis.plot([p for p, _ in shown], [v for _, v in shown], "^", color=COLOURS["ff_hot"],
-                  label="after trim (transistors)")
-    axis.axhspan(4.8, 5.2, color="#dddddd", alpha=0.6, label="4.8 to 5.2 ps")
-    axis.set_xticks(list(positions), CORNERS)
-    axis.set_ylabel("t_LSB (ps)")
-    axis.set_title("LSB before and after the test-mode trim")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
+        after.append(figure(read(summary), "lsb_trimmed_ps", summary))
+    top.set_xlabel("REF to OSC gap (ps)")
+    top.set_ylabel("code")
+    top.set_title("Transfer after the tester's trim, extracted pump core")
+    top.legend(loc="upper left")
+    top.grid(alpha=0.3)
+
+    bottom.plot(positions, before, "o", color="grey", label="default trim")
+    bottom.plot(positions, after, "s", color=COLOURS["tt"], label="after trim")
+    bottom.axhspan(4.8, 5.2, color="#dddddd", alpha=0.6, label="4.8 to 5.2 ps")
+    bottom.set_xticks(list(positions), CORNERS)
+    bottom.set_ylabel("t_LSB (ps)")
+    bottom.legend(fontsize=7)
+    bottom.grid(alpha=0.3)
     fig.tight_layout()
     save(fig, out, "trim.png")
 
 
 def main(arguments):
-    if len(arguments) != 4:
-        sys.exit("usage: python plots.py RUN_FOLDER MODEL_FOLDER TRIM_FOLDER OUT_FOLDER")
-    run, model, trim_folder, out = arguments
+    if len(arguments) != 3:
+        sys.exit("usage: python plots.py RUN_FOLDER MODEL_FOLDER OUT_FOLDER")
+    run, model, out = arguments
     transfer(run, out)
     linearity(model, out)
     ripple(run, out)
-    trim(run, trim_folder, out)
+    trim(run, out)
 
 
 if __name__ == "__main__":

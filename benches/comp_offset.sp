@@ -36,7 +36,10 @@ Ctop  top vss 2.9p
 Xcmp  top vrst clk cmpen above vdd vss comparator
 Cabove above vss 30f
 
-.tran 10p 656n 0 10p
+* trtol 1 below a 50 ps cap gave the decisions of a fixed 10 ps step, but
+* for one 0.4 mV step in two of the ten samples, in half the time.
+.options klu trtol=1
+.tran 10p 656n 0 50p
 .save v(top) v(vrst) v(xcmp.set) v(vdd)
 
 * ------------------------------------------------------------

@@ -42,7 +42,10 @@ xdac top ofs trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0 above
 cpump top vss 0.35p
 .ic v(top)=1.0
 
-.tran 2p 52n
+* trtol 1 below a 20 ps cap gives the figures of a fixed 2 ps step within
+* 0.01 LSB in a fifth of the time. A 50 ps cap moved ss_cold by 0.013 LSB.
+.options klu trtol=1
+.tran 2p 52n 0 20p
 .save v(top) v(trial7) v(trial6) v(trial0) v(xdac.p7) v(vdd)
 
 * ----------------------------------------------------------------------------

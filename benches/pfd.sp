@@ -33,7 +33,10 @@ Xpfd     ref  osc  arm  up  dn  evt  vdd_pfd  0  pfd
 Cup      up        0         150f
 Cevt     evt       0         5f
 
-.tran 2p 325n 0 5p
+* trtol 1 below a 50 ps cap moved the reset pulse by 0.3 ps at most from a
+* 5 ps cap, in a sixth of the time.
+.options klu trtol=1
+.tran 2p 325n 0 50p
 
 .control
 save v(vdd) v(ref) v(osc) v(up) v(evt) i(vsupply)

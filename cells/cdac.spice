@@ -115,7 +115,7 @@ XC3   TOP P3   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8    $ unit 2 x 2 um
 XC2   TOP P2   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4    $ unit 2 x 2 um
 XC1   TOP P1   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2    $ unit 2 x 2 um
 XC0   TOP P0   sky130_fd_pr__cap_mim_m3_1 w=2 l=2        $ unit 2 x 2 um
-XCOFS TOP POFS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=14   $ K = 14 units, zero-gap code 2 or more at ff_hot with the decision path of the bit latches
+XCOFS TOP POFS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=6    $ K = 6 units, zero-gap code on scale at the TRIM code that the tester sets at ff_hot
 XCDUM TOP VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2        $ dummy unit, completes the binary sum
 
 * offset branch inverter
@@ -138,7 +138,7 @@ XL0  TRIAL0 VDD  ABOVE B0 BB0 TN0 D0 VDD VSS cdac_latch
 XS7   B7  BB7  P7   VREFDAC VDD VSS cdac_switch wref=5    mref=8 wgnd=5    mgnd=5 wbn=1    wbp=2    mb=4 mn=3  $ 40 um for 128 units with 50 ohm source
 XS6   B6  BB6  P6   VREFDAC VDD VSS cdac_switch wref=5    mref=4 wgnd=5    mgnd=3 wbn=1    wbp=2    mb=2 mn=2  $ half of B7
 XS5   B5  BB5  P5   VREFDAC VDD VSS cdac_switch wref=5    mref=2 wgnd=3    mgnd=2 wbn=1    wbp=2    mb=1  $ quarter of B7
-XSOFS OFS OFSB POFS VREFDAC VDD VSS cdac_switch wref=7    mref=1 wgnd=1    mgnd=4 wbn=1    wbp=2    mb=1  $ 14 units, nearest bins
+XSOFS OFS OFSB POFS VREFDAC VDD VSS cdac_switch wref=3    mref=1 wgnd=1    mgnd=2 wbn=0.42 wbp=0.84 mb=1  $ 6 units, the 8-unit branch's switch
 XS4   B4  BB4  P4   VREFDAC VDD VSS cdac_switch wref=5    mref=1 wgnd=3    mgnd=1 wbn=0.65 wbp=1.26 mb=1  $ eighth of B7
 XS3   B3  BB3  P3   VREFDAC VDD VSS cdac_switch wref=3    mref=1 wgnd=1    mgnd=2 wbn=0.42 wbp=0.84 mb=1  $ nearest bins above scale
 XS2   B2  BB2  P2   VREFDAC VDD VSS cdac_switch wref=1.26 mref=1 wgnd=0.84 mgnd=1 wbn=0.42 wbp=0.84 mb=1  $ nearest bins above scale

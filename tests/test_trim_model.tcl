@@ -14,7 +14,7 @@ fails trim_model_garbled    {trim_model::fitted_lsb [transfer_case trim_model_ga
 
 # parameters from the pump deck's measurements
 set currents [dict create 0 1.1e-3 1 1.04e-3 2 0.98e-3 3 0.92e-3 4 0.87e-3 5 0.82e-3 6 0.78e-3 7 0.74e-3]
-near  trim_model_c_par  {dict get [trim_model::parameters $currents 0.0625 9.25 2900.0] c_par} [expr {2900.0 - 270 * 9.25}] 1e-9
+near  trim_model_c_par  {dict get [trim_model::parameters $currents 0.0625 9.25 2900.0] c_par} [expr {2900.0 - 262 * 9.25}] 1e-9
 near  trim_model_icp7   {dict get [trim_model::parameters $currents 0.0625 9.25 2900.0] i_cp_trim7} 740.0 1e-9
 equal trim_model_offset {dict get [trim_model::parameters $currents 0.0625 9.25 2900.0] v_os} 0
-fails trim_model_unit   {trim_model::parameters $currents 0.0625 11.0 2900.0} {*does not fit*}
+fails trim_model_unit   {trim_model::parameters $currents 0.0625 11.2 2900.0} {*does not fit*}

@@ -18,7 +18,7 @@ namespace eval trim_model {
     variable target_lsb_ps 5.0
     variable test_scale    16
     variable default_code  4
-    variable offset_units  14
+    variable offset_units  6
     variable t_evt_ps      358
     variable t_cmp_ps      841
 }

@@ -52,12 +52,12 @@ covers it. A cover marked pending is listed in signoff/pending.
        the 1 ns code reaches 258 and clips at 255.
      - medium
      - K is chosen so that the zero-gap code stays at 1 or above and the 1 ns
-       code at 254 or below at the three corners (K = 14 with the decision
-       path of the bit latches). The plan's zero-gap code of 3 to 8 at ff_hot
-       is not reached, because the zero-gap offset does not follow t_LSB over
-       corners closely enough (see the failure log).
+       code at 254 or below at the three corners, at default trim and after
+       the tester's trim (K = 6, entry 21). The zero-gap offset does not
+       follow t_LSB over corners and trim codes (see the failure log).
      - transfer bench at ss_cold and ff_hot (rows lsb, inl, function,
-       zero_code, full_code), run 14
+       zero_code, full_code) and trim bench (rows zero_code_trimmed,
+       full_code_trimmed), run 27
    * - 5
      - At ss_cold the DAC switches move about 1.3 ns after the clock edge, so
        a comparator at T/2 + 0.2 ns leaves 0.45 ns to settle. d_cosim has no
@@ -74,7 +74,7 @@ covers it. A cover marked pending is listed in signoff/pending.
      - medium
      - The power bench runs the routed logic as kit cells, clock tree
        included, and sums power over VDD, VRST, VREFDAC and IREF.
-     - power bench (row power, logic share printed apart), run 14
+     - power bench (row power, logic share printed apart), run 27
    * - 7
      - The supply-ripple allowances added to 1.16 LSB at ff_hot, not 0.9, and
        seven of ten frames can see one ripple level.
@@ -97,16 +97,16 @@ covers it. A cover marked pending is listed in signoff/pending.
        With the decision path of entries 18 to 20 the converter re-arms 42.6
        to 45.7 ns after the later edge, so the window is about -4.3 to +4.3
        ns at every clock phase and about -7 to +7 ns at the best one.
-     - range bench (make range, run 12), at tt only, and the logic bench's
-       cases outside the window (run 14)
+     - range bench (make range, run 29), at tt only, and the logic bench's
+       cases outside the window (run 27)
    * - 10
      - Binary legs on the diode cannot give both a 0.80 to 1.25 span and steps
        of 6.5% or less.
      - low
      - TRIM moves the diode width in equal ratio steps of 5.7%, 0.80 at 000
        to 1.18 at 111, through a thermometer decode.
-     - trim bench on the model (stretch row lsb_trimmed), run 14, and `make
-       trim` on the transistors, run 11
+     - trim bench on the transistors (stretch row lsb_trimmed), run 27, and
+       `make trim` with its waits, run 11
 
 2 Findings of the second reading
 ================================
@@ -134,7 +134,7 @@ Two more cases came from a second reading of the plan.
        latest settled time from the comparator bench and the clock leaf's
        latency from the flow.
      - comparator bench (rows latch_margin, comparator_errors), flow bench
-       (row flow_setup), run 14
+       (row flow_setup), run 27
    * - 12
      - CODE and DONE changed on the same clock edge, so a register clocked by
        DONE could store an old or mixed code.
@@ -145,7 +145,7 @@ Two more cases came from a second reading of the plan.
        holds until the falling edge after the next conversion's last
        decision.
      - transfer bench (row conversion_time), logic bench (CODE and DONE
-       timing, row logic_bench), run 14
+       timing, row logic_bench), run 27
 
 3 Findings on the second plan
 =============================
@@ -190,7 +190,7 @@ part by the next revision of the logic, as marked.
        comparator's clock leaf), the DAC ports are left unbuffered, and the
        comparator takes its clock from the logic's tree.
      - flow bench (rows flow_setup, flow_hold), dac_settle and comparator
-       benches with those delays, transfer bench at ss_cold, run 14
+       benches with those delays, transfer bench at ss_cold, run 27
    * - 15
      - The plan's conversions cost about 213 CPU minutes before block
        benches, extraction and faults, over CI's 120 minutes on 2 cores.
@@ -199,7 +199,8 @@ part by the next revision of the logic, as marked.
        DAC and comparator as its load, test-mode frames are 70 ns, the
        benches start sooner after reset, and CODE drives its pins without
        kit buffers.
-     - CPU sum of each bench from a whole run, in the README (run 14)
+     - CPU sum of each bench from a whole run, in the README (run 27, 300.7
+       CPU minutes, pending under runtime)
    * - 16
      - With the pump's offset within 10 ps but t_LSB where it was, no K keeps
        both end codes of the sweep off the clips at every crossing.
@@ -217,7 +218,7 @@ part by the next revision of the logic, as marked.
        the conversions meanwhile.
      - `make trim` on the transistors, one transient with TEST raised and one
        with the TRIM step, each with its wait (run 11), and the logic bench's
-       TEST and TRIM cases (row logic_bench, run 14)
+       TEST and TRIM cases (row logic_bench, run 27)
 
 4 Findings on the decision path
 ===============================
@@ -244,7 +245,7 @@ it read that revision with the circuit files. Its three cases follow.
      - The registers that start a conversion load from the first
        synchroniser stage, so the first trial starts one cycle earlier. The
        transfer bench walks the input phase over a whole clock period.
-     - transfer bench (row conversion_time, worst phase of 16), run 14
+     - transfer bench (row conversion_time, worst phase of 16), run 27
    * - 19
      - A decision that settles after the bit latch's window but before the
        logic samples COMP reaches CODE and not the plate, an error of up to
@@ -253,7 +254,7 @@ it read that revision with the circuit files. Its three cases follow.
      - CODE is read from the eight bit latches, and ABOVE needs SET high and
        RESET low behind thresholds that a common-mode dip cannot pass.
      - comparator bench (row comparator_errors, decision line against plate
-       down to 1 nV), run 14
+       down to 1 nV), run 27
    * - 20
      - Behind the logic's clock tree the comparator's edge comes 0.5 to 0.7
        ns after the port CLK, so a window that closes with the port CLK shuts
@@ -263,4 +264,26 @@ it read that revision with the circuit files. Its three cases follow.
        and ABOVE closes with the comparator's own buffered clock, ahead of
        its latch reset.
      - comparator bench (rows latch_margin and trial_clearance at the three
-       corners), run 14
+       corners), run 27
+
+5 Findings on the trimmed part
+==============================
+
+One case came from the tester's procedure run on the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The tester sets TRIM 111 at ff_hot, t_LSB rises 18%, and the zero-gap
+       code falls six codes to 0: INL 2.35 LSB.
+     - high
+     - Offset branch of 6 units.
+     - trim bench on the transistors (rows inl_trimmed, zero_code_trimmed,
+       full_code_trimmed), run 27

@@ -46,6 +46,10 @@ limit halved the run time, but the StrongARM race was then resolved wrongly: TOP
 zero-gap code came out 85 instead of 36. The benches keep ngspice's trtol of 1 with XSPICE, use KLU and a 50 ps step
 limit, which agrees with a 10 ps step limit.
 
+2.2 **Device bypass moved codes.** With the trim bench on the transistors the whole sign-off took 300.7 CPU minutes
+(README run 27). Device bypass in the transfer deck at tt cut its CPU time by 18%, but codes of the sweep moved by up to
+three (146 read 143 at 667 ps, run 30), so the whole-converter decks keep bypass off.
+
 ## 3 Comparator
 
 3.1 **Test cases at the wrong common mode.** The first block bench put small differences at 0.8 and 1.4 V common mode
@@ -87,7 +91,8 @@ the comparator itself, and the shift reaches the codes as part of the converter'
 the model's v_os include. Putting VRST's MIM behind a matching resistance was not tried.
 
 3.9 **Coarse time step broke decisions.** With a 50 ps step limit the comparator bench lost eight decisions at ss_cold
-and read a negative latch margin, against none at 20 ps. The bench keeps 20 ps.
+and read a negative latch margin, against none at 20 ps. The bench keeps 20 ps. Its ss_cold latch margin of 0.148 ns is
+not settled in the time step, and steps of 2 to 5 ps read 0.184 to 0.185 ns, so the row is judged on the lower figure.
 
 ## 4 DAC
 
@@ -98,6 +103,16 @@ overdrive with its source at 0.5 V. That switch is now LVT and the B7 and B6 dri
 two minimum stages with a series PMOS in front of the switch driver, and the MSB error 1 ns after its trial edge was
 1.68 LSB at ss_cold. The control is now a NAND of TRIAL and REJB with a strong inverter, whose output pair replaces the
 switch driver's input inverter, so the plate path has the stage count of a bare driver (0.045 LSB at ss_cold).
+
+4.3 **Trimmed fast part clipped at zero.** The offset branch of 14 units was chosen at default trim, where it left a
+zero-gap code of 2 at ff_hot. The production tester sets TRIM 111 there, which raises t_LSB by 18%. The PFD reset pulse
+and the pump's turn-on charge are times, so they shrink in codes by the same factor, while the branch and the reset step
+stay fixed in codes, and the zero-gap code fell by about six. The tester's procedure on the transistors (README run 22)
+read 0, 11, 24 ... 199 at ff_hot after trim (INL 2.35 LSB) and 0, 9, 22 ... 195 at ff, 1.89 V, -40 C with cap low (INL
+3.84 LSB). The branch is now 6 units, which raises every code by eight. After trim the zero-gap code is 6 at ff_hot and 5
+at ff, 1.89 V, -40 C (INL 0.81 and 1.62 LSB, run 23), and at default trim the 1 ns code at ff_hot is 248 (run 24). The
+branch's switch is that of the 8-unit bit. The cost is range at default trim, where the fast crossings now clip the
+1 ns code (section 6.9).
 
 ## 5 PFD
 
@@ -172,7 +187,9 @@ by about +-5 codes with the MIM corner alone, so the zero-gap code spans 0 to 7 
 low and the 1 ns code at ff, 1.71 V, 85 C with cap low; (2) the mended pump with K = 18 clipped the zero-gap code at ff,
 1.89 V, -40 C and at ff, 1.71 V, 85 C, both with cap low, and at ff_hot, and the 1 ns code at fs, 1.89 V, -40 C with cap
 low; (3) K = 16 as above. A shorter reset pulse, or an offset branch that follows the reset pulse in LSB, would be needed,
-and after trim the spread of t_LSB shrinks to 4.8 to 5.2 ps.
+and after trim the spread of t_LSB shrinks to 4.8 to 5.2 ps. With the branch of 6 units that the trimmed part needs
+(entry 4.3) no end code clips after trim at the four crossings with cap low (README run 23), while at default trim the
+1 ns code clips at fs, 1.89 V, -40 C and at tt with cap low.
 
 ## 7 Benches
 
@@ -194,12 +211,19 @@ which read 2 codes above the settled ones and gave a shift of -2.2 LSB. The refe
 conversions.
 
 7.6 **Time step in the pump bench.** With the DAC and comparator as TOP's load and a 20 ps step limit, the test-mode run
-stopped with a time step too small at an RSTTOP edge, and at 15 ps it ran. The bench keeps the 10 ps limit of its first
-version.
+stopped with a time step too small at an RSTTOP edge, and at 15 ps it ran. The bench now lets the truncation error set
+the step at trtol 1 below a 50 ps cap. That ran at the three corners and over the ten mismatch samples (README run 24),
+and on the same netlists it moved t_off by 0.5 ps or less and the ratio by 0.03% or less against the fixed 10 ps limit,
+in about a third of the time (run 25).
 
 7.7 **Zero-gap code at 0 at ff_hot.** With the decision path of the bit latches and the routed bridge delays, the
 zero-gap code at ff_hot fell from 1 to 0 and the zero_code row failed. The offset branch went from 16 to 14 units, which
 puts the zero-gap code at 2 and the 1 ns code at 240 there.
+
+7.8 **Trim judged by its gain alone.** The zero_code and inl rows were judged at default trim only, and the trim bench
+ran the tester's procedure on the model with its offsets at zero, so it reported t_LSB and nothing of the end codes
+after trim. The fault of entry 4.3 passed every row. The trim bench now runs the procedure on the transistors at each
+corner and the 16-gap sweep at the TRIM code that it sets, with rows on that sweep's INL and both end codes.
 
 ## 8 Layout
 

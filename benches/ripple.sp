@@ -1,12 +1,11 @@
 bristdc supply ripple at a 500 ps input
 * ----------------------------------------------------------------------------
-* ripple.sp    code shift under a square ripple on VDD
+* ripple.sp    code shift under a square ripple on VDD, one phase
 * ----------------------------------------------------------------------------
-* Conversions 1, 2 and 13 run on a quiet supply, and 2 and 13 are the
-* references. A 50 mVpp, 93 MHz square ripple with 1 ns edges, centred on the
-* nominal supply, covers conversions 3 to 12 (phase a) and, half a ripple
-* period later against the frames, 14 to 23 (phase b). One transient holds
-* both phases because the co-simulated logic cannot be restarted by a reset.
+* Conversions 1 and 2 run on a quiet supply, and 2 is the reference. A 50
+* mVpp, 93 MHz square ripple with 1 ns edges, centred on the nominal supply,
+* covers conversions 3 to 12. tools/ripple.tcl runs the deck once at each
+* ripple phase, the second half a ripple period later against the frames.
 * The first conversion after reset is not a reference, to keep any start-up
 * effect out of the shift.
 
@@ -18,10 +17,9 @@ bristdc supply ripple at a 500 ps input
 .param width         = 24.9n
 .param gap           = 500p
 .param ripple_period = {1 / 93meg}
-.param phase_a       = 119.375n
-.param phase_b       = {669.375n + ripple_period / 2}
-.param cycles_a      = 46
-.param cycles_b      = 47
+.param ripple_phase  = 0
+.param ripple_start  = {119.375n + ripple_phase * ripple_period / 2}
+.param cycles        = {46 + ripple_phase}
 
 .include $ROOT/benches/fixture.spice
 vtest  test_source 0 0
@@ -31,20 +29,17 @@ vosc   osc_source  0 pulse(0 {vdd} {start + gap} 100p 100p {width} {period})
 * ----------------------------------------------------------------------------
 * Ripple
 * ----------------------------------------------------------------------------
-* each phase is a 0 to 50 mV square in series with a -25 mV step that lasts
-* as long as the square
-vsquare_a wave_a vdd_disturb pulse(0 50m {phase_a} 1n 1n {ripple_period / 2 - 1n} {ripple_period} {cycles_a})
-vstep_a   wave_b wave_a pwl(0 0 {phase_a} 0 {phase_a + 1n} -25m
-+ {phase_a + cycles_a * ripple_period} -25m {phase_a + cycles_a * ripple_period + 1n} 0)
-vsquare_b wave_c wave_b pulse(0 50m {phase_b} 1n 1n {ripple_period / 2 - 1n} {ripple_period} {cycles_b})
-vstep_b   0 wave_c pwl(0 0 {phase_b} 0 {phase_b + 1n} -25m
-+ {phase_b + cycles_b * ripple_period} -25m {phase_b + cycles_b * ripple_period + 1n} 0)
+* a 0 to 50 mV square in series with a -25 mV step that lasts as long as the
+* square
+vsquare wave vdd_disturb pulse(0 50m {ripple_start} 1n 1n {ripple_period / 2 - 1n} {ripple_period} {cycles})
+vstep   0 wave pwl(0 0 {ripple_start} 0 {ripple_start + 1n} -25m
++ {ripple_start + cycles * ripple_period} -25m {ripple_start + cycles * ripple_period + 1n} 0)
 
 .save v(ref) v(osc) v(done) v(vdd) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0)
 
 .options klu
-.tran 50p 1170n
+.tran 50p 620n
 
 * ----------------------------------------------------------------------------
 * Read-out
@@ -53,7 +48,7 @@ vstep_b   0 wave_c pwl(0 0 {phase_b} 0 {phase_b + 1n} -25m
 run
 let half = 0.5 * v(vdd)[0]
 let index = 1
-while index le 23
+while index le 12
   meas tran tdone when v(done)=$&half rise=$&index
   let tread = tdone + 1n
   let code = 0
@@ -66,11 +61,7 @@ while index le 23
     let weight = 2 * weight
   end
   if index ge 2
-    if index le 12
-      echo "ripple_a $&index code $&code"
-    else
-      echo "ripple_b $&index code $&code"
-    end
+    echo "ripple $&index code $&code"
   end
   let index = index + 1
 end

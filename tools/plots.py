@@ -107,7 +107,7 @@ def linearity(model, out):
 def ripple(run, out):
     fig, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
-        text = read(os.path.join(run, "spec", "ripple", corner, "run.log"))
+        text = read(os.path.join(run, "spec", "ripple", corner, "command.log"))
         for phase, marker in (("a", "o"), ("b", "s")):
             codes = [int(code) for code in re.findall(rf"^ripple_{phase} \d+ code (\d+)", text, re.M)]
             if len(codes) != 11:

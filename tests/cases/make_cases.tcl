@@ -48,6 +48,19 @@ foreach phase {a b} codes {{100 100 99 100 100 99 100 99 100 99 100} {100 99 99 
 }
 write_case ripple_phases.log $ripple
 
+# the same two phases as the ripple deck prints them, one log a phase, with
+# the start-up conversion unprinted and an operating-point line first
+foreach phase {a b} codes {{100 100 99 100 100 99 100 99 100 99 100} {100 99 99 100 99 99 99 99 99 99 99}} {
+    set lines [list "ripple_start 1.19375e-07"]
+    set index 1
+    foreach code $codes {
+        lappend lines "ripple [incr index] code $code"
+    }
+    write_case ripple_deck_$phase.log $lines
+}
+write_case ripple_deck_short.log [lrange $lines 0 end-1]
+write_case ripple_deck_garbled.log [lreplace $lines 4 4 "ripple 5 code"]
+
 # test mode: 16 x test gain is 2% above normal gain
 set testmode {}
 set index 0

@@ -359,7 +359,7 @@ The design is organised as follows.
 | flow/ | the stock flow's configuration, constraints and clock-leaf hook for sar_ctrl |
 | layout/ | the Magic script of the pump core and the script that draws its picture |
 | benches/ | plain ngspice decks, one a figure group, the model's block decks, the shared fixture, and the SystemVerilog benches of the model |
-| tools/ | the command benches (transfer, testmode, trim as tester.tcl, logic, flow, and the model's and the waited trim procedures) with their shared deck expansion and runner, the figures that the project computes itself, the synthesis to kit cells and the plot script |
+| tools/ | the command benches (transfer, ripple, testmode, trim as tester.tcl, logic, flow, and the model's and the waited trim procedures) with their shared deck expansion and runner, the figures that the project computes itself, the synthesis to kit cells and the plot script |
 | tests/ | tests of those figures on the logs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the locked limits, the configurations of the converter and the pump core, and the pending list |
 | corners/ | the configuration of the crossed corners, run by `make crossings` |

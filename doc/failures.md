@@ -225,6 +225,12 @@ ran the tester's procedure on the model with its offsets at zero, so it reported
 after trim. The fault of entry 4.3 passed every row. The trim bench now runs the procedure on the transistors at each
 corner and the 16-gap sweep at the TRIM code that it sets, with rows on that sweep's INL and both end codes.
 
+7.9 **Ripple run past signoff's limit.** The ripple bench held both ripple phases in one transient of 23 conversions.
+With the trim bench's two decks at a time beside it, each ripple run took 26 minutes in README run 27 and passed
+signoff's 30 minutes for one run in run 31 on the same machine, so that sign-off failed. Each phase is now a deck of its
+own, with a start-up conversion, a quiet reference and ten rippled conversions, and the two run at once, so phase b is
+compared with its own quiet conversion instead of the one after phase a.
+
 ## 8 Layout
 
 8.1 **Cascode sources coupled to TOP.** In the first drawing of the pump core, TOP's metal2 ran along the channel of

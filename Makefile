@@ -93,13 +93,19 @@ crossings: rtl cells layout
 signoff: rtl cells layout
 	$(SIGNOFF) run $(CONFIG)
 
+# The ripple and trim benches run two decks at once, so signoff hands out
+# two cores fewer than the machine has, to keep each run well inside its
+# 30 minutes.
+CORES := $(shell nproc)
+JOBS  ?= $(shell if [ $(CORES) -gt 3 ]; then echo $$(($(CORES) - 2)); else echo 1; fi)
+
 # every configuration in signoff/, whole, after the tests; the open items last
 ci: rtl cells layout
 	tclsh tests/run_tests.tcl
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		echo "== signoff run -j $(JOBS) $$config"; \
+		$(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
